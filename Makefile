@@ -1,0 +1,84 @@
+# ============================================================================
+# Makefile  build, netlist and sign-off of cbsram16x16
+# ============================================================================
+
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM    := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+BUILD     := build
+SCHEMATIC := $(wildcard schematics/*.sch)
+NETLISTS  := $(patsubst schematics/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATIC))
+RTL       := $(wildcard rtl/*.sv)
+PROGRAMS  := $(wildcard benches/programs/*.txt)
+STIMULI   := $(patsubst benches/programs/%.txt,$(BUILD)/stimulus/%.spice,$(PROGRAMS))
+
+.PHONY: all netlists logic stimulus macro check write-read test sweep clean
+
+all: netlists logic stimulus macro
+
+# ---------------------------------------------------------------------------
+# Leaf netlists from the xschem schematics
+# ---------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: schematics/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd $(@D) && $(XSCHEM) -o . -N $*.spice $(abspath $<) > $*.log 2>&1
+	@grep -q '^\*\*\.subckt $*' $@ || { echo "xschem gave no netlist for $*"; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Sequencer and input register, synthesised to sg13g2 cells
+# ---------------------------------------------------------------------------
+
+logic: $(BUILD)/logic/cb_logic.spice
+
+$(BUILD)/logic/cb_logic.spice: $(RTL) synth/synth.tcl synth/to_spice.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/yosys.log -c synth/synth.tcl
+	tclsh synth/to_spice.tcl $(BUILD)/logic/cb_logic.v $@
+
+# ---------------------------------------------------------------------------
+# Bench stimulus and the generated top level
+# ---------------------------------------------------------------------------
+
+stimulus: $(STIMULI)
+
+$(BUILD)/stimulus/%.spice: benches/programs/%.txt scripts/stimulus.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/stimulus.tcl $< $@
+
+# The typed-out levels are committed beside their generators; this fails
+# when a committed copy differs from what its generator writes.
+macro: $(BUILD)/macro/cbsram16x16.spice $(BUILD)/column/cb_column.spice
+	cmp $(BUILD)/macro/cbsram16x16.spice spice/cbsram16x16.spice || { echo "spice/cbsram16x16.spice is stale: rerun scripts/macro.tcl"; exit 1; }
+	cmp $(BUILD)/column/cb_column.spice spice/cb_column.spice || { echo "spice/cb_column.spice is stale: rerun scripts/column.tcl"; exit 1; }
+	cmp $(BUILD)/column/cb_column_conv.spice spice/cb_column_conv.spice || { echo "spice/cb_column_conv.spice is stale: rerun scripts/column.tcl"; exit 1; }
+
+$(BUILD)/column/cb_column.spice: scripts/column.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/column.tcl $(@D)
+
+$(BUILD)/macro/cbsram16x16.spice: scripts/macro.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/macro.tcl $@
+
+# ---------------------------------------------------------------------------
+# Sign-off and longer sweeps
+# ---------------------------------------------------------------------------
+
+check: stimulus
+	tclsh tests/stimulus.test
+
+write-read: all
+	signoff sim signoff/sram.toml march --corner tt
+
+test: all check
+	@echo "Open items (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
+	signoff run signoff/sram.toml
+
+sweep: all
+	tclsh scripts/sweep.tcl
+
+clean:
+	rm -rf $(BUILD)

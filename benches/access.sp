@@ -1,0 +1,33 @@
+* access.sp  read access of cbsram16x16, word 0 then word 15
+
+* ============================================================================
+* Circuit and stimulus
+* ============================================================================
+
+.include include/macro.spice
+.include ../build/stimulus/access.spice
+
+* Word 15 holds 0x5555 and every other word 0xAAAA, so the second read turns
+* every line over against fifteen cells of opposite data.
+
+* ============================================================================
+* Analysis
+* ============================================================================
+
+.tran 50p 40n
+.save v(clk) v(sleep) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++     v(xmem.wl15) v(xmem.sae) v(xmem.pre_b) v(xmem.rail) v(xmem.xcol0.bl) v(xmem.xcol0.blb)
+
+* ============================================================================
+* Diagnostics of the second read, column 0
+* ============================================================================
+
+* Line levels at precharge release, and the split when the wordline and the
+* amplifier enable rise (positive when it favours the data, a 1 on BL).
+.meas tran release_bl_v  find v(xmem.xcol0.bl)  when v(xmem.pre_b)='vdd/2' rise=1 td=24n
+.meas tran release_blb_v find v(xmem.xcol0.blb) when v(xmem.pre_b)='vdd/2' rise=1 td=24n
+.meas tran split_wl_mv   find par('1000*(v(xmem.xcol0.bl)-v(xmem.xcol0.blb))') when v(xmem.wl15)='vdd/2' rise=1 td=24n
+.meas tran split_sae_mv  find par('1000*(v(xmem.xcol0.bl)-v(xmem.xcol0.blb))') when v(xmem.sae)='vdd/2' rise=1 td=24n
+.meas tran rail_v        find v(xmem.rail) at=24.9n
+.end

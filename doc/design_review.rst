@@ -1,0 +1,155 @@
+=====================================
+cbsram16x16 design review of the plan
+=====================================
+
+1. Scope
+========
+
+The plan was reviewed against the specification before any circuit existed.
+Each finding below is a case that fails in the plan as first written, worked
+by hand at its worst corner. The fix is the one built, and the covering bench
+names the figure that now shows the case. Figures are schematic figures from
+the run named in section 3.
+
+2. Findings
+===========
+
+The table lists each finding with its severity, the fix and the bench figure
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Inputs held only to the falling clock edge rewrite the word just
+       written, and an address that moves at the fall gives the next row a
+       short wordline pulse.
+     - serious
+     - A, DIN, CE and WE are registered at the rising edge in cb_logic. WLE
+       reaches the final wordline NANDs through a replica of the predecoder,
+       so it arrives after the registered address has settled.
+     - march.bit_errors at every corner, with inputs moving at the hold
+       limit, consecutive words opposite and DIN toggling on every write
+       (rows write_read_tt and write_read)
+   * - R2
+     - A plain wide sink as boost drags RAIL down, and in sleep the diode
+       charges the unloaded MIM up, so RAIL starts high at wake-up.
+     - serious
+     - SLP cuts the diode and the sink at their drains. The boost leg is a
+       replica of ten diodes and sinks at the same density. BOOST runs only
+       through the low phase after release.
+     - wake.rail_eq_e0_v, rail_eq_e1_v, rail_long_e0_v, rail_long_e1_v;
+       power.boost_active_v
+   * - R3
+     - At ss_cold VDD is below 2 |Vtp|, so PMOS switches alone cannot pass
+       RAIL and the old split survives precharge. Precharge also overlapped
+       the closing wordline.
+     - serious
+     - NMOS devices on PRE in parallel with MP1, MP2 and MEQ. PRE_b falls
+       only after the dummy wordline DWL is low.
+     - access.release_bl_v, access.release_blb_v and access.bit_errors
+       (word 0 then word 15 of opposite data), every corner
+   * - R4
+     - The pair's own Vt offset, amplified between release and wordline
+       rise, sets a split against the data far above the leakage term.
+     - serious
+     - MC1 and MC2 sized for matching (W L at least 0.6 um2, small W/L).
+       The split budget carries the offset term.
+     - access.split_wl_mv under 16 mismatch samples (row read_mismatch);
+       pairleak.trip_ratio_offset for a three-sigma pair
+   * - R5
+     - At ff_hot RAIL sits so high that lowering the lines gains almost no
+       RSNM, below the 10 % row.
+     - serious
+     - RSNM was swept against line level at the five corners first, and the
+       diode sized to keep RAIL inside the window at fast PMOS corners.
+     - rsnm.gain_pct at every corner (row read_margin_gain); make sweep
+   * - R6
+     - The RSNM bench held the lines at the generator output with WL high,
+       a level the macro never has after an access.
+     - moderate
+     - One full-swing read and one low phase give the level at release. The
+       butterfly is taken at the higher of that level and RAIL through
+       100 ohm.
+     - rsnm.line_level_v against access.release_bl_v
+   * - R7
+     - Decap fill of the stock flow adds gate leakage to the always-on
+       logic in sleep and breaks the kit's DRC.
+     - serious
+     - No decap cells in the logic. The macro simulates the synthesised
+       netlist of the logic.
+     - sleep.i_sleep_na at ff_hot with the synthesised netlist; the flow's
+       own rows are not built yet
+   * - R8
+     - DOUT driven from VDDP sags through mid-rail in sleep and loses a
+       word read just before SLEEP.
+     - serious
+     - cb_dout is an always-on latch gated by SLP, so DOUT keeps the last
+       word through sleep.
+     - sleep.dout0_v, dout1_v and i_load_na; wake.bit_errors includes a
+       check of DOUT after 1 us of sleep entered right after a read
+   * - R9
+     - An open IBIAS pin winds up in sleep and pulls RAIL down at wake-up.
+     - moderate
+     - The IBIAS diode stays on its pin. Every bench models the host
+       reference as a PMOS mirror from VDD switched by SLEEP.
+     - sleep.ibias_v and i_ibias_na; wake.ibias_sleep_v and ibias_peak_ua
+   * - R10
+     - The planned decks cost three to five CPU hours.
+     - serious
+     - Data by .ic where no write is asked for, the clock stopped in sleep,
+       access in four cycles, faults on short decks.
+     - seconds per simulated cycle and the whole CI time in the README
+
+3. Second reading
+=================
+
+A second reading of the plan found four cases in the timing of sleep and in
+the march. Each is entered here with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - SLEEP released just after a rising edge is sampled one period later,
+       and the first read ends 22.6 ns after release.
+     - serious
+     - SLEEP's release is sampled at the falling edge, the boost runs
+       through the low phase, and the first access is accepted at the next
+       rising edge.
+     - wake.wake_ns, with every release 0.2 ns after a falling edge
+   * - S2
+     - SLEEP rising just after an accepted edge aborts the read or cuts the
+       write short.
+     - serious
+     - The asynchronous sleep clear is blocked while CLK is high, so an
+       accepted access always finishes its high phase.
+     - wake.bit_errors: a write and a read each followed by SLEEP rising
+       at the hold limit
+   * - S3
+     - A decoder that maps two addresses to one word passes checkerboard
+       and the restoring march element.
+     - serious
+     - The march ends with an element that reads each word before writing
+       it and restores nothing.
+     - march.bit_errors (rows write_read_tt and write_read)
+   * - S4
+     - With the clock stopped, a WLE or WEN register that powers up high
+       blocks the sleep set.
+     - serious
+     - SLEEP with CLK low clears every register of the logic, whatever its
+       state. CLK must be low at power-up.
+     - every macro bench starts with SLEEP high and CLK low from the
+       operating point; the Icarus reset test is not built yet
