@@ -8,13 +8,16 @@
 .include ../build/stimulus/access.spice
 
 * Word 15 holds 0x5555 and every other word 0xAAAA, so the second read turns
-* every line over against fifteen cells of opposite data.
+* every line over against fifteen cells of opposite data. The run starts from
+* the initial conditions rather than an operating point, which costs the 3000
+* devices minutes to find; RAIL starts near its level.
+.ic v(xmem.rail)={0.62*vdd}
 
 * ============================================================================
 * Analysis
 * ============================================================================
 
-.tran 50p 40n
+.tran 0.2n 36n uic
 .save v(clk) v(sleep) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 +     v(xmem.wl15) v(xmem.sae) v(xmem.pre_b) v(xmem.rail) v(xmem.xcol0.bl) v(xmem.xcol0.blb)

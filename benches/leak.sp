@@ -11,9 +11,10 @@
 Vddcb   vdd_cb  0       {vdd}
 Vddconv vdd_cv  0       {vdd}
 Vddref  vdd_ref 0       {vdd}
-Vddp    vddp    0       {vdd}
 Vdd     vdd     0       {vdd}
-Vlow    low     0       0
+Vlow    low_src 0       0
+Xblow   low     low_src vdd 0 sg13g2_buf_4
+Xhdr    vdd     vddp    low cb_header
 Xhost   ibias   low     vdd 0 host_ibias
 Xrail   rail ibias low low vddp vdd 0 cb_railgen
 Vrail   rail    rail_cb 0

@@ -7,17 +7,20 @@
 .include include/macro.spice
 .include ../build/stimulus/march.spice
 
-* Every word is written before it is read, so no data is set by .ic.
+* Every word is written before it is read, so no data is set by .ic. The run
+* starts from the initial conditions rather than an operating point, which
+* costs the 3000 devices minutes to find; RAIL starts near its level.
+.ic v(xmem.rail)={0.62*vdd}
 
 * ============================================================================
 * Analysis
 * ============================================================================
 
-.tran 50p 1950n
+.tran 0.2n 1630n uic
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 +     v(xmem.rail)
 
-.meas tran rail_min_v min v(xmem.rail) from=20n to=1950n
-.meas tran rail_max_v max v(xmem.rail) from=20n to=1950n
+.meas tran rail_min_v min v(xmem.rail) from=20n to=1630n
+.meas tran rail_max_v max v(xmem.rail) from=20n to=1630n
 .end

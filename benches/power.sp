@@ -7,11 +7,15 @@
 .include include/macro.spice
 .include ../build/stimulus/power.spice
 
+* The run starts from the initial conditions rather than an operating point,
+* which costs the 3000 devices minutes to find; RAIL starts near its level.
+.ic v(xmem.rail)={0.62*vdd}
+
 * ============================================================================
 * Analysis
 * ============================================================================
 
-.tran 50p 200n
+.tran 0.2n 190n uic
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 +     v(xmem.boost) v(xmem.rail) i(vdd) i(vibias)

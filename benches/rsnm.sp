@@ -9,8 +9,9 @@
 * ----------------------------------------------------------------------------
 .param edge = 0.05n
 Vdd     vdd     0       {vdd}
-Vddp    vddp    0       {vdd}
-Vlow    low     0       0
+Vlow    low_src 0       0
+Xblow   low     low_src vdd 0 sg13g2_buf_4
+Xhdr    vdd     vddp    low cb_header
 Xhost   ibias   low     vdd 0 host_ibias
 Xrail   rail ibias low low vddp vdd 0 cb_railgen
 

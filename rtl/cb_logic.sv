@@ -24,6 +24,7 @@ module cb_logic (
 );
 
     logic clear;
+    logic write_accept;
 
     cb_sequencer sequencer (
         .clk             (CLK),
@@ -40,12 +41,14 @@ module cb_logic (
         .write_drive     (WEN),
         .boost           (BOOST),
         .sleep_state     (SLP),
-        .ready           (READY)
+        .ready           (READY),
+        .write_accept    (write_accept)
     );
 
     cb_inreg inreg (
         .clk       (CLK),
         .clear     (clear),
+        .load_data (write_accept),
         .address   (A),
         .data      (DIN),
         .address_q (Aq),

@@ -17,7 +17,8 @@ module cb_sequencer (
     output logic write_drive,
     output logic boost,
     output logic sleep_state,
-    output logic ready
+    output logic ready,
+    output logic write_accept
 );
 
     // ------------------------------------------------------------------------
@@ -64,7 +65,8 @@ module cb_sequencer (
     logic write_rise, write_fall;
     logic accept;
 
-    assign accept = chip_enable & ready;
+    assign accept       = chip_enable & ready;
+    assign write_accept = accept & write_enable;
 
     always_ff @(posedge clk or posedge clear) begin
         if (clear) begin

@@ -6,8 +6,8 @@ S {}
 E {}
 T {cb_dout.sch: always-on output latch gated by SLP} 0 -240 0 0 0.4 0.4 {}
 T {Q and QB see mirror-equal loads: an unequal load offsets the amplifier} 960 -180 0 0 0.25 0.25 {}
-T {PMOS at L 0.20 leak a quarter of L 0.13; NMOS leak least at L 0.13} 960 -150 0 0 0.25 0.25 {}
-T {GATE 0.60/0.20: shared header of both input NOR gates, the only NOR leak in sleep} 960 -120 0 0 0.25 0.25 {}
+T {PMOS at L 0.20 leak a quarter of L 0.13, NMOS leak least at L 0.13} 960 -150 0 0 0.25 0.25 {}
+T {GATE 0.60/0.20: shared header of both input NOR gates, off in sleep} 960 -120 0 0 0.25 0.25 {}
 T {GSP GRP 0.60/0.13, GSS GRS 0.20/0.13: NOR gates, one stage of delay} 960 -90 0 0 0.25 0.25 {}
 T {GSQ GRQ 0.40/0.13: low NOR threshold, so the dip of the losing output sets nothing} 960 -60 0 0 0.25 0.25 {}
 T {SETA SETB RSTA RSTB 0.80/0.13: write stacks, no contention to beat} 960 -30 0 0 0.25 0.25 {}

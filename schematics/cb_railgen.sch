@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {cb_railgen.sch: precharge rail from a PMOS diode and a mirrored sink} 0 -400 0 0 0.4 0.4 {}
-T {MD 20.00/0.30 in 2 fingers: wide for a low overdrive, so RAIL sits near 0.6 VDD; gate on RAIL keeps the cut switch drop out of the level} 1060 -330 0 0 0.25 0.25 {}
-T {MDB 200.00/0.30 in 20 fingers: ten diodes at the same density, so boost keeps the level} 1060 -300 0 0 0.25 0.25 {}
+T {MD 10.00/0.30 in 2 fingers: overdrive sets RAIL near 0.6 VDD, at the best worst-corner RSNM gain of the sweep; gate on RAIL keeps the cut switch drop out of the level} 1060 -330 0 0 0.25 0.25 {}
+T {MDB 100.00/0.30 in 20 fingers: ten diodes at the same density, so boost keeps the level} 1060 -300 0 0 0.25 0.25 {}
 T {MB 0.50/0.25: IBIAS diode, always on its pin so it never floats in sleep} 1060 -270 0 0 0.25 0.25 {}
 T {MS 2.00/0.25 in 4 fingers: 4 x MB for a 20 uA sink; short L keeps the BIAS node fast at wake} 1060 -240 0 0 0.25 0.25 {}
 T {MSB 20.00/0.25 in 40 fingers: 40 x MB for the 200 uA boost sink} 1060 -210 0 0 0.25 0.25 {}
@@ -22,12 +22,12 @@ C {ipin.sym} 20 -250 0 0 {name=p4 lab=BOOST}
 C {iopin.sym} 20 -220 0 0 {name=p5 lab=VDDP}
 C {iopin.sym} 20 -190 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 20 -160 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -20 0 0 {name=MD l=0.30u w=20.00u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -20 0 0 {name=MD l=0.30u w=10.00u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -50 0 1 {name=l1 lab=VDDP}
 C {lab_pin.sym} 80 -20 0 0 {name=l2 lab=RAIL}
 C {lab_pin.sym} 120 10 0 1 {name=l3 lab=DIODE}
 C {lab_pin.sym} 120 -20 0 1 {name=l4 lab=VDDP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MDB l=0.30u w=200.00u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MDB l=0.30u w=100.00u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l5 lab=VDDP}
 C {lab_pin.sym} 80 100 0 0 {name=l6 lab=RAIL}
 C {lab_pin.sym} 120 130 0 1 {name=l7 lab=DIODEB}

@@ -5,72 +5,73 @@ V {}
 S {}
 E {}
 T {cb_sachain.sch: sense-enable delay chain and SAE driver} 0 -210 0 0 0.4 0.4 {}
-T {DP1..DP6 DN1..DN6 0.15/0.50: six long-channel stages set the WLE to SAE delay} 960 -150 0 0 0.25 0.25 {}
-T {NP1 NP2 NP3 0.60/0.13, NN1 NN2 NN3 0.90/0.13: NAND of WLE, SAE_EN and the delayed WLE} 960 -120 0 0 0.25 0.25 {}
-T {WLE on the NAND directly, so SAE falls as soon as WLE falls} 960 -90 0 0 0.25 0.25 {}
-T {BP1 1.00/0.13, BN1 0.50/0.13, BP2 4.00/0.13, BN2 2.00/0.13: taper to the last stage} 960 -60 0 0 0.25 0.25 {}
-T {BP3 12.00/0.13, BN3 6.00/0.13: 16 amplifiers and 20 fF of wire, a sharp edge} 960 -30 0 0 0.25 0.25 {}
+T {DN1 DN3 DN5 0.15/2.00: the delay, set by NMOS as the cell read current is} 960 -150 0 0 0.25 0.25 {}
+T {DP1..DP6 0.30/0.13, DN2 DN4 DN6 0.15/0.13: fast edges elsewhere} 960 -120 0 0 0.25 0.25 {}
+T {NP1 NP2 NP3 0.60/0.13, NN1 NN2 NN3 0.90/0.13: NAND of WLE, SAE_EN and the delayed WLE} 960 -90 0 0 0.25 0.25 {}
+T {WLE on the NAND directly, so SAE falls as soon as WLE falls} 960 -60 0 0 0.25 0.25 {}
+T {BP1 1.00/0.13, BN1 0.50/0.13, BP2 4.00/0.13, BN2 2.00/0.13: taper to the last stage} 960 -30 0 0 0.25 0.25 {}
+T {BP3 12.00/0.13, BN3 6.00/0.13: 16 amplifiers and 20 fF of wire, a sharp edge} 960 0 0 0 0.25 0.25 {}
 C {ipin.sym} 20 -150 0 0 {name=p1 lab=WLE}
 C {ipin.sym} 20 -120 0 0 {name=p2 lab=SAE_EN}
 C {opin.sym} 20 -90 0 0 {name=p3 lab=SAE}
 C {iopin.sym} 20 -60 0 0 {name=p4 lab=VDDP}
 C {iopin.sym} 20 -30 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 60 0 0 {name=DP1 l=0.50u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 60 0 0 {name=DP1 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 30 0 1 {name=l1 lab=VDDP}
 C {lab_pin.sym} 80 60 0 0 {name=l2 lab=WLE}
 C {lab_pin.sym} 120 90 0 1 {name=l3 lab=D1}
 C {lab_pin.sym} 120 60 0 1 {name=l4 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=DN1 l=0.50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=DN1 l=2.00u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 1 {name=l5 lab=D1}
 C {lab_pin.sym} 280 60 0 0 {name=l6 lab=WLE}
 C {lab_pin.sym} 320 90 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 60 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 60 0 0 {name=DP2 l=0.50u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 60 0 0 {name=DP2 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 30 0 1 {name=l9 lab=VDDP}
 C {lab_pin.sym} 480 60 0 0 {name=l10 lab=D1}
 C {lab_pin.sym} 520 90 0 1 {name=l11 lab=D2}
 C {lab_pin.sym} 520 60 0 1 {name=l12 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 60 0 0 {name=DN2 l=0.50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 60 0 0 {name=DN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 30 0 1 {name=l13 lab=D2}
 C {lab_pin.sym} 680 60 0 0 {name=l14 lab=D1}
 C {lab_pin.sym} 720 90 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 720 60 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 220 0 0 {name=DP3 l=0.50u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 220 0 0 {name=DP3 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 190 0 1 {name=l17 lab=VDDP}
 C {lab_pin.sym} 80 220 0 0 {name=l18 lab=D2}
 C {lab_pin.sym} 120 250 0 1 {name=l19 lab=D3}
 C {lab_pin.sym} 120 220 0 1 {name=l20 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=DN3 l=0.50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=DN3 l=2.00u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 190 0 1 {name=l21 lab=D3}
 C {lab_pin.sym} 280 220 0 0 {name=l22 lab=D2}
 C {lab_pin.sym} 320 250 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 320 220 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 220 0 0 {name=DP4 l=0.50u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 220 0 0 {name=DP4 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 190 0 1 {name=l25 lab=VDDP}
 C {lab_pin.sym} 480 220 0 0 {name=l26 lab=D3}
 C {lab_pin.sym} 520 250 0 1 {name=l27 lab=D4}
 C {lab_pin.sym} 520 220 0 1 {name=l28 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 220 0 0 {name=DN4 l=0.50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 220 0 0 {name=DN4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 190 0 1 {name=l29 lab=D4}
 C {lab_pin.sym} 680 220 0 0 {name=l30 lab=D3}
 C {lab_pin.sym} 720 250 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 720 220 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 380 0 0 {name=DP5 l=0.50u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 380 0 0 {name=DP5 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 350 0 1 {name=l33 lab=VDDP}
 C {lab_pin.sym} 80 380 0 0 {name=l34 lab=D4}
 C {lab_pin.sym} 120 410 0 1 {name=l35 lab=D5}
 C {lab_pin.sym} 120 380 0 1 {name=l36 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 380 0 0 {name=DN5 l=0.50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 380 0 0 {name=DN5 l=2.00u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 350 0 1 {name=l37 lab=D5}
 C {lab_pin.sym} 280 380 0 0 {name=l38 lab=D4}
 C {lab_pin.sym} 320 410 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 320 380 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 380 0 0 {name=DP6 l=0.50u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 380 0 0 {name=DP6 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 350 0 1 {name=l41 lab=VDDP}
 C {lab_pin.sym} 480 380 0 0 {name=l42 lab=D5}
 C {lab_pin.sym} 520 410 0 1 {name=l43 lab=WLD}
 C {lab_pin.sym} 520 380 0 1 {name=l44 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 380 0 0 {name=DN6 l=0.50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 380 0 0 {name=DN6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 350 0 1 {name=l45 lab=WLD}
 C {lab_pin.sym} 680 380 0 0 {name=l46 lab=D5}
 C {lab_pin.sym} 720 410 0 1 {name=l47 lab=VSS}

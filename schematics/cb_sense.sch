@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {cb_sense.sch: StrongARM sense amplifier on the bit lines} 0 -270 0 0 0.4 0.4 {}
-T {TAIL 2.00/0.13: wide, so the pair sets the current at a 0.5 V common mode} 960 -210 0 0 0.25 0.25 {}
-T {INL INR 1.50/0.30: W*L 0.45 um2 holds the pair near 8 mV sigma} 960 -180 0 0 0.25 0.25 {}
-T {LNL LNR 1.00/0.20: latch NMOS, longer for matching} 960 -150 0 0 0.25 0.25 {}
-T {LPL LPR 0.60/0.20: latch PMOS, restores the high output} 960 -120 0 0 0.25 0.25 {}
+T {TAIL 1.00/0.26: full current at a 0.5 V common mode, some limit on the pair near VDD} 960 -210 0 0 0.25 0.25 {}
+T {INL INR 2.00/0.40: W*L 0.8 um2, 6 mV sigma for the pair} 960 -180 0 0 0.25 0.25 {}
+T {LNL LNR 2.00/0.60: near VDD the pair is in triode when the latch fires, so these count threefold} 960 -150 0 0 0.25 0.25 {}
+T {LPL LPR 0.60/0.40: latch PMOS, restores the high output, 0.24 um2 for matching} 960 -120 0 0 0.25 0.25 {}
 T {RQ RQB RXL RXR 0.30/0.13: reset within the low phase} 960 -90 0 0 0.25 0.25 {}
 C {ipin.sym} 20 -210 0 0 {name=p1 lab=BL}
 C {ipin.sym} 20 -180 0 0 {name=p2 lab=BLB}

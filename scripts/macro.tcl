@@ -34,11 +34,13 @@ lappend lines "xlogic  CLK CE WE SLEEP [sequence A 4] [sequence DIN $width] [seq
 lappend lines "+       pre_l pre_b_l pen_b_l WLE SAE_EN wen_l BOOST slp_l READY DWL VDD VSS cb_logic"
 lappend lines ""
 
-# The conditioning and sleep lines run across all sixteen columns.
+# The conditioning and sleep lines run across all sixteen columns. The three
+# that switch every cycle take buf_4, which drives their 60 fF in about
+# 0.1 ns at less internal charge than buf_8; SLP keeps buf_8 for the header.
 lappend lines "* Control line drivers, always on"
-lappend lines "xdpre   PRE    pre_l    VDD VSS sg13g2_buf_8"
-lappend lines "xdpreb  PRE_b  pre_b_l  VDD VSS sg13g2_buf_8"
-lappend lines "xdpenb  PEN_b  pen_b_l  VDD VSS sg13g2_buf_8"
+lappend lines "xdpre   PRE    pre_l    VDD VSS sg13g2_buf_4"
+lappend lines "xdpreb  PRE_b  pre_b_l  VDD VSS sg13g2_buf_4"
+lappend lines "xdpenb  PEN_b  pen_b_l  VDD VSS sg13g2_buf_4"
 lappend lines "xdslp   SLP    slp_l    VDD VSS sg13g2_buf_8"
 lappend lines "xdwen   WEN    wen_l    VDD VSS sg13g2_buf_4"
 lappend lines ""

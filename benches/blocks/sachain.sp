@@ -20,7 +20,7 @@ Xchain  wle sae_en sae vdd 0    cb_sachain
 
 Vbl     bl      0       {vdd}
 Vblb    blb     0       {vdd - 0.1}
-Cwire   sae     0       20f
+Xwire   sae     0               cparasitic C=20f
 Xs1     bl blb sae q1 qb1 vdd 0     cb_sense
 Xs2     bl blb sae q2 qb2 vdd 0     cb_sense
 Xs3     bl blb sae q3 qb3 vdd 0     cb_sense

@@ -9,13 +9,13 @@
 * ----------------------------------------------------------------------------
 * Supplies and SAE
 * ----------------------------------------------------------------------------
+* SAE comes from cb_sachain with the load of a row, 16 amplifiers and 20 fF
+* of wire. Eight amplifiers are measured and eight are dummies.
 Vdd     vdd     0       {vdd}
-* SAE comes from cb_sachain loaded by 16 amplifiers and its wire, for a
-* true edge. Eight amplifiers are measured and eight are dummies.
 Vwle    wle_in  0       pulse(0 {vdd} 1n 50p 50p 2.5n {cycle})
 Xbwle   wle     wle_in  vdd 0   sg13g2_buf_1
 Xchain  wle vdd sae vdd 0       cb_sachain
-Cwire   sae     0       20f
+Xwire   sae     0               cparasitic C=20f
 
 * ----------------------------------------------------------------------------
 * Line pairs at three common modes
@@ -118,13 +118,18 @@ Xd7     q7 qb7 slp dout7 vdd 0      cb_dout
 Xd8     q8 qb8 slp dout8 vdd 0      cb_dout
 
 * ----------------------------------------------------------------------------
-* Measurements
+* Simulation
 * ----------------------------------------------------------------------------
 .save v(sae) v(cm) v(step) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5)
 .save v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 .save v(q6) v(qb6) v(q7) v(qb7) v(cmtop) v(steptop) v(q8) v(qb8)
 .tran 50p 206n
 
+* ----------------------------------------------------------------------------
+* Resolution at three common modes
+* ----------------------------------------------------------------------------
+* The losing output dips during the decision, so a wrong decision is judged
+* on DOUT after SAE has fallen, not on the dip.
 .meas tran t_sae    when v(sae)='vdd/2'  rise=1
 .meas tran t_1      when v(qb1)='vdd/2'  fall=1
 .meas tran t_2      when v(q2)='vdd/2'   fall=1
@@ -156,9 +161,15 @@ Xd8     q8 qb8 slp dout8 vdd 0      cb_dout
 .meas tran dip_v               param='min(min(min(keep_1, keep_2), min(keep_3, keep_4)), min(keep_5, keep_6))'
 .meas tran wrong_outputs       param='(dout_1 < vdd/2) + (dout_2 > vdd/2) + (dout_3 < vdd/2) + (dout_4 > vdd/2) + (dout_5 < vdd/2) + (dout_6 > vdd/2) + (reset_1 < 0.9*vdd)'
 
-.meas tran offset_mid_mv find par('(v(cm) - v(step))*1e3 - 1') when v(qb7)='vdd/5' fall=1
+.meas tran sae_10             when v(sae)='0.1*vdd'  rise=1
+.meas tran sae_90             when v(sae)='0.9*vdd'  rise=1
+.meas tran t_sae_rise_ps      param='(sae_90 - sae_10)*1e12'
+
+* ----------------------------------------------------------------------------
+* Offset
+* ----------------------------------------------------------------------------
+* The step source holds the programmed split, free of kickback. The figure is
+* the middle of the 2 mV step in which the decision turns.
+.meas tran offset_mid_mv find par('(v(cm) - v(step))*1e3 - 1')       when v(qb7)='vdd/5' fall=1
 .meas tran offset_top_mv find par('(v(cmtop) - v(steptop))*1e3 - 1') when v(qb8)='vdd/5' fall=1
-.meas tran sae_10 when v(sae)='0.1*vdd' rise=1
-.meas tran sae_90 when v(sae)='0.9*vdd' rise=1
-.meas tran sae_rise_ps param='(sae_90-sae_10)*1e12'
 .end

@@ -25,17 +25,10 @@ Xbdin   din     din_in  vdd 0   sg13g2_buf_1
 Vwlx    wlx     0       0
 
 * ----------------------------------------------------------------------------
-* Column top stand-in
+* Column top
 * ----------------------------------------------------------------------------
-* Precharge to RAIL through NMOS and PMOS in parallel, and a cross-coupled
-* PMOS pair of 0.6 um2 switched to VDD while PRE_b is high, as cb_cond has.
-XPN1    bl   pre   rail 0       sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-XPN2    blb  pre   rail 0       sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
-XPP1    bl   pre_b rail vdd     sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XPP2    blb  pre_b rail vdd     sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-XMEN    ps   pre   vdd  vdd     sg13_lv_pmos w=2.00u l=0.13u ng=1 m=1
-XMC1    bl   blb   ps   vdd     sg13_lv_pmos w=1.00u l=0.60u ng=1 m=1
-XMC2    blb  bl    ps   vdd     sg13_lv_pmos w=1.00u l=0.60u ng=1 m=1
+* PEN_b follows PRE, so the pair pulls the other line up for the whole write.
+Xcond   bl blb rail pre pre_b pre vdd 0     cb_cond
 
 * ----------------------------------------------------------------------------
 * Line pair with 16 cells and wire

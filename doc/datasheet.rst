@@ -1,0 +1,112 @@
+=======================
+cbsram16x16 datasheet
+=======================
+
+1. Description
+==============
+
+cbsram16x16 is a 256-bit static RAM hard macro of 16 words by 16 bits on the
+IHP SG13G2 PDK, built from ``sg13_lv`` devices. It works from 1.08 to 1.32 V
+and from 0 to 70 C with a 100 MHz clock. Every access reads or writes one
+whole word, and each bit has its own column.
+
+Each column precharges its bit lines to RAIL, a level of VDD less the Vgs of
+a diode-connected PMOS, and not to VDD. A cross-coupled PMOS pair at the top
+of the column, enabled for the access, pulls the higher line to VDD and so
+amplifies the split that the cell starts. A latch-type sense amplifier fired
+by an inverter chain reads the split, and an always-on latch holds DOUT. In
+sleep a PMOS header removes the periphery supply VDDP while the array stays
+on VDD with its bit lines floating.
+
+All figures in this datasheet are schematic figures, taken with estimated
+wire loads of 0.6 fF of bit line and 0.5 fF of wordline per cell pitch. No
+block is drawn yet.
+
+2. Pins
+=======
+
+The macro has the pins below. Inputs are registered at the rising edge of
+CLK, except that the release of SLEEP is sampled at the falling edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - Clock, 100 MHz, 50 % duty. Must be low at power-up.
+   * - CE
+     - in
+     - Chip enable. An access is accepted at a rising edge with CE high and READY high.
+   * - WE
+     - in
+     - Write enable: 1 writes DIN, 0 reads.
+   * - SLEEP
+     - in
+     - 1 puts the macro to sleep. With CLK low it clears the logic at once.
+   * - A[3:0]
+     - in
+     - Word address.
+   * - DIN[15:0]
+     - in
+     - Write data.
+   * - DOUT[15:0]
+     - out
+     - Read data. Holds the last word read, through sleep too. Drives 20 fF and one buffer input.
+   * - READY
+     - out
+     - High when an access can be accepted at the next rising edge.
+   * - IBIAS
+     - in
+     - Bias current from the host, 5 uA nominal. The host may turn it off in sleep.
+   * - VDD, VSS
+     - supply
+     - Supply and ground.
+
+3. Operation
+============
+
+3.1 Access
+----------
+
+At a rising edge with CE and READY high the sequencer releases precharge
+(PRE_b rises, PRE falls) and enables the pair (PEN_b falls). WLE rises with
+them and reaches the wordline drivers through a replica of the predecoder,
+so the new address has settled before any wordline opens. A read also sets
+SAE_EN, and the sense amplifiers fire a chain delay after WLE. A write sets
+WEN instead, and the NMOS write driver pulls one line of each column low.
+
+At the falling edge WLE, WEN and SAE_EN fall and PEN_b rises. PRE_b falls
+only once the dummy wordline DWL is low, so precharge never overlaps a
+closing wordline. The low phase precharges the lines and returns their charge
+to RAIL.
+
+3.2 Sleep and wake-up
+---------------------
+
+SLEEP sampled high at a falling edge, or SLEEP high at any time while CLK is
+low, puts the macro to sleep. An access accepted at a rising edge always
+finishes its high phase first. In sleep the header is off, the wordlines are
+clamped low, the lines float, the diode and sink of the rail generator are
+cut so that RAIL holds on its MIM capacitor, and DOUT keeps its word.
+
+The release of SLEEP is sampled at the falling edge. The boost leg of the
+rail generator then runs through the low phase, READY rises, and the first
+access is accepted at the next rising edge.
+
+4. Characteristics
+==================
+
+The figures below come from the run named in the README. Each is the worst
+over the corners of the row.
+
+CHARACTERISTICS_TABLE
+
+5. Open items
+=============
+
+The rows not met and the parts not yet built are listed in signoff/pending,
+which CI prints with each run.

@@ -1,0 +1,201 @@
+==========================
+cbsram16x16 design failures
+==========================
+
+Each entry is a failure met while the first cut was designed, with its cause
+and the fix now in the design. Figures are schematic figures from the block
+testbenches in tests/blocks.toml unless a macro bench is named.
+
+1. Rail generator
+=================
+
+1.1 RAIL too low
+----------------
+
+RAIL sat at 0.44 V at tt (0.37 VDD), below the window that the RSNM sweep
+gives. The diode MD at 1.0/0.3 um ran at too high an overdrive for the 20 uA
+of the sink. MD was widened to 20 um, which put RAIL at 0.755 V at tt, and
+the RSNM attempts of section 6 then settled on 10 um, for 0.712 V at tt.
+
+1.2 Boost dip
+-------------
+
+Switching the boost leg on dipped RAIL by 208 to 244 mV. MD had been widened
+without MDB, so the boost leg no longer ran at the density of the main leg.
+MDB is now kept at ten times MD. A dip of 31 to 50 mV remains, from charge
+kicked onto the sink gate node.
+
+1.3 RAIL high at wake-up
+------------------------
+
+RAIL came back 59 mV high after sleep. The sinks at L = 1 um put a large gate
+charge on IBIAS, which the 5 uA reference had to recharge from 0 V while the
+diodes were already on. The sink length is now 0.25 um, and MHN and MHP hold
+the sink gate node through sleep.
+
+2. Bit-line conditioning
+========================
+
+2.1 Residual split at ss_cold
+-----------------------------
+
+A full-swing split left 3.8 mV after precharge at ss_cold, which the pair
+grew to 36 mV within 2 ns. The NMOS equaliser MNEQ at 0.60 um was too weak at
+1.08 V. MNEQ is now 1.20 um, and the residue is 0.6 to 0.8 mV.
+
+3. Decoder and header
+=====================
+
+3.1 Deselect margin of the predecoder
+-------------------------------------
+
+The old row fell only 38 ps before the delayed WLE rose at tt, because the
+four-stage deselect path matched the four-stage replica path. Only the
+devices on the deselect edge were strengthened. The margin is now 71 to
+145 ps over the five corners.
+
+3.2 Header leakage
+------------------
+
+A header of 40/0.13 um leaked 2.55 nA per um at ff_hot. The header is now
+100/0.20 um, which leaks 51 nA at ff_hot with VDDP held at 0 V.
+
+3.3 Time step too small in the decoder testbench
+------------------------------------------------
+
+The decoder testbench stopped at ff_hot with a time step too small at its
+last time point, whatever the stop time. A 25 ps print step instead of 20 ps
+cleared it.
+
+4. Logic synthesis
+==================
+
+4.1 Unknown port directions
+---------------------------
+
+Synthesis failed its final check after buffer insertion because the kit's
+cells had no known port directions. The Liberty is now read with -lib before
+the RTL.
+
+5. Sense path
+=============
+
+5.1 Amplifier offset near VDD
+-----------------------------
+
+With the first latch NMOS at 1.00/0.20 and the pair at 1.50/0.30, eight
+mismatch samples gave 20 to 30 mV of offset sigma at a common mode near VDD,
+and several failed a 30 mV input. Near VDD the input pair is in triode when
+the latch fires, so the latch NMOS mismatch counts about three times. The
+latch NMOS are now 2.00/0.60, the pair 2.00/0.40 and the tail 1.00/0.26,
+which gives 13.0 mV at VDD and 9.3 mV at 0.8 V over 16 samples at tt.
+
+5.2 Systematic amplifier offset
+-------------------------------
+
+The amplifier showed 20 to 40 mV of systematic offset at ss_cold and ff_hot.
+cb_dout loaded Q with a 1.0 um set stack and QB with a 0.6 um reset stack.
+The loads on Q and QB are now mirror images.
+
+5.3 Slow output reset
+---------------------
+
+The ratioed first cut of cb_dout reset DOUT in 0.6 ns at ss_cold, because a
+minimum keeper had to be overpowered. The keeper pull-ups are now cut by the
+set and reset signals. The reset still takes 0.67 ns at ss_cold through four
+stages, which is open.
+
+5.4 Output latch leakage
+------------------------
+
+Longer PMOS did not cut the sleep leakage of cb_dout, which is junction and
+gate current and barely depends on temperature, while longer NMOS leak more
+in this PDK. The PMOS are at L = 0.20 um and the NMOS at 0.13 um, for 4.3 nA
+a latch at ff_hot. Reducing it further is open.
+
+5.5 Sense chain delay
+---------------------
+
+Symmetric long-channel inverters gave 1.39 ns at tt and followed PMOS and
+NMOS strength alike. Only the NMOS of stages 1, 3 and 5 are now long, so the
+delay follows the cell's NMOS current, at 1.09 ns at tt.
+
+6. Read margin gain
+===================
+
+The row read_margin_gain asks 10 % more RSNM at the lowered precharge than
+the same cell gives with its lines at VDD, at every corner. The first cut
+(PD 0.40, AX 0.20, PU 0.15 um, all L 0.13 um, diode 20/0.30 um) gave 6.4,
+5.9, 7.1, 5.2 and 7.3 % at tt, ss_cold, ff_hot, sf_cold and fs_hot.
+
+Lowering the lines helps only the side storing 0, by cutting the access
+current into it, while the side storing 1 is pulled towards the line and
+collapses below a certain level. At ss_cold and sf_cold the access device
+works just above threshold at 1.08 V, so its current falls by only 17 % from
+a line at VDD to a line at 0.58 V, and the high side gives way near 0.55 V.
+Every sizing peaks at 6 to 7.5 % there, while a weaker cell gains 10 to 21 %
+at the fast and hot corners.
+
+Three attempts were recorded, each run on the rsnm testbench at all five
+corners (schematic, nominal). The table gives gain, RSNM at the lowered level
+and RSNM at VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - 1: all devices 0.15/0.13 um
+     - 9.0 %, 230, 211 mV
+     - 7.2 %, 245, 229 mV
+     - 12.1 %, 185, 165 mV
+     - 6.5 %, 255, 239 mV
+     - 10.6 %, 174, 158 mV
+   * - 2: PD 0.20, AX 0.20, PU 0.40 um, diode 10/0.30 um
+     - 8.7 %, 252, 232 mV
+     - 6.9 %, 256, 240 mV
+     - 10.6 %, 231, 209 mV
+     - 6.5 %, 264, 248 mV
+     - 8.0 %, 199, 184 mV
+   * - 3: PD 0.20, AX 0.20, PU 0.15 um, diode 20/0.30 um
+     - 8.5 %, 237, 219 mV
+     - 7.0 %, 244, 229 mV
+     - 10.8 %, 202, 183 mV
+     - 6.1 %, 258, 243 mV
+     - 9.8 %, 183, 167 mV
+
+Attempt 2 is built. It ties for the best worst corner and keeps the most
+absolute margin, at 11 to 16 mV less RSNM than the first cut and about 21 %
+less read current. Eight diode sizes were also tried, and none moved the
+worst corner by more than a point, because the PMOS diode puts the sf_cold
+rail about 70 mV above ss_cold while both corners peak near 0.575 V. Ten
+percent at ss_cold and sf_cold needs a measure that the architecture leaves
+to later work, such as a read assist, so the row stays open.
+
+7. Testbenches
+==============
+
+7.1 Operating point of the whole macro
+--------------------------------------
+
+The first access run took 7 minutes for 40 ns at tt, and most of it went to
+the operating point: with SLEEP high the lines, VDDP and RAIL float, direct
+Newton iteration failed, and gmin stepping took about 550 iterations of the
+3000 devices. A 50 ps print step also capped the time step. The access,
+march, power and pairleak benches now start from their initial conditions
+(uic, with RAIL set near its level) and use a 0.2 ns step, which gives the
+same access time within 0.5 % in 70 s. The wake and sleep benches keep the
+operating point, since they start from the sleep equilibrium.
+
+7.2 Measures run twice in the pair-leak bench
+---------------------------------------------
+
+A control section in the pair-leak bench ran its transient and then, in
+batch mode, the stimulus measures ran a second time on vectors that no
+longer existed, so signoff saw failed measures. The bench now uses plain
+measures only, with a ramp that bounds the trip time where the split never
+reaches 100 mV.

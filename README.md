@@ -1,0 +1,69 @@
+# cbsram16x16
+
+cbsram16x16 is a 256-bit SRAM hard macro, 16 words of 16 bits, for the
+duty-cycled sensor hub of a wearable patch. It is built from `sg13_lv`
+devices of the IHP SG13G2 PDK and runs at 1.08 to 1.32 V, 0 to 70 C, with a
+100 MHz clock. Every access reads or writes a whole word, one column per bit.
+
+The bit lines precharge to a rail at VDD minus the Vgs of a diode-connected
+PMOS instead of to VDD. A cross-coupled PMOS pair at the top of each column,
+its gates on the opposite lines, pulls the high line to VDD during an access
+and so amplifies the split. The lowered precharge is meant to buy read margin
+and to cut the leakage of the unaccessed cells into the lines. The technique
+follows the paper on cross-coupled bit-line biasing for 22-nm SRAM (Halupka
+and Sheikholeslami, sections II and III).
+
+## Block diagram
+
+```
+ CLK CE WE SLEEP A[3:0] DIN[15:0]
+        |
+        v
+ cb_logic (SystemVerilog, sg13g2 cells, always-on VDD)
+   A, DIN, CE, WE registered at CLK rise; sequencer drives
+   PRE PRE_b PEN_b WLE SAE_EN WEN BOOST SLP READY
+        | Aq
+        v
+ cb_decoder: 2 x cb_predec, WLE replica, 16 + 1 x cb_wldrv --> WL[15:0], DWL (gates PRE_b)
+ cb_header: VDD --> VDDP (off in sleep)
+ cb_railgen: diode PMOS, mirrored sink, boost replica, MIM --> RAIL
+ cb_sachain: WLE --> SAE
+ 16 x cb_column: cb_cond | 16 x cb_bitcell | cb_wdrv | cb_sense --> cb_dout --> DOUT
+```
+
+## Results
+
+The table gives the figure of each row of the specification as the last
+whole run measured it. Every figure is a schematic figure: no block is drawn
+yet, and estimated wire loads stand in for the layout.
+
+RESULTS_TABLE
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the design
+machines, besides ngspice, xschem, Yosys and Tcl. Only a run whose last line
+is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
+on the list of open items, `signoff/pending`.
+
+The typical write and read of the whole macro (the march bench at tt):
+
+    make write-read
+
+Everything that CI runs, the unit tests and `signoff run` on every corner:
+
+    make test
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `schematics/` | xschem schematics of the leaf blocks |
+| `spice/` | the levels above the leaves; `cb_column*.spice` and `cbsram16x16.spice` are written by `scripts/` |
+| `rtl/` | sequencer and input register in SystemVerilog |
+| `synth/` | Yosys script and the gate-netlist-to-SPICE writer |
+| `benches/` | ngspice testbenches, their stimulus programs and shared parts |
+| `scripts/` | Tcl generators of the stimulus, the columns and the top level; the RSNM sweep |
+| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `tests/` | unit tests of the generators, their inputs, and the block testbench configuration |
+| `doc/` | datasheet, design review and design failures |
