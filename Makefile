@@ -30,12 +30,14 @@ $(BUILD)/xschem/%.spice: schematics/%.sch
 # Sequencer and input register, synthesised to sg13g2 cells
 # ---------------------------------------------------------------------------
 
-logic: $(BUILD)/logic/cb_logic.spice
+logic: $(BUILD)/logic/cb_logic.spice $(BUILD)/logic/cb_inreg.spice
 
-$(BUILD)/logic/cb_logic.spice: $(RTL) synth/synth.tcl synth/to_spice.tcl
+$(BUILD)/logic/cb_logic.v $(BUILD)/logic/cb_inreg.v &: $(RTL) synth/synth.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/yosys.log -c synth/synth.tcl
-	tclsh synth/to_spice.tcl $(BUILD)/logic/cb_logic.v $@
+
+$(BUILD)/logic/%.spice: $(BUILD)/logic/%.v synth/to_spice.tcl
+	tclsh synth/to_spice.tcl $* $< $@
 
 # ---------------------------------------------------------------------------
 # Bench stimulus and the generated top level

@@ -14,7 +14,7 @@
 * Analysis
 * ============================================================================
 
-.tran 0.5n 1330n
+.tran 2n 1330n
 .save v(clk) v(sleep) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 +     v(xmem.rail) v(xmem.vddp) v(ibias) i(vibias) i(vdd)

@@ -1,22 +1,24 @@
 // ============================================================================
-// cb_inreg.sv  address and data input register
+// cb_inreg.sv  address and data input register on VDDP
 // ============================================================================
 
 module cb_inreg (
-    input  logic        clk,
-    input  logic        clear,
-    input  logic        load_data,
-    input  logic [3:0]  address,
-    input  logic [15:0] data,
-    output logic [3:0]  address_q,
-    output logic [15:0] data_q
+    input  logic        CLK,
+    input  logic        CLEAR,
+    input  logic        LOAD,
+    input  logic [3:0]  A,
+    input  logic [15:0] DIN,
+    output logic [3:0]  AQ,
+    output logic [15:0] DINQ
 );
 
     // Inputs are held only about the rising edge, so nothing an input does
-    // later reaches an open wordline or an enabled write driver.
-    always_ff @(posedge clk or posedge clear) begin
-        if (clear) address_q <= '0;
-        else       address_q <= address;
+    // later reaches an open wordline or an enabled write driver. The register
+    // sits on VDDP: its state is not needed in sleep, and the first access
+    // after wake-up loads it before any wordline or write driver opens.
+    always_ff @(posedge CLK or posedge CLEAR) begin
+        if (CLEAR) AQ <= '0;
+        else       AQ <= A;
     end
 
     // ------------------------------------------------------------------------
@@ -30,15 +32,15 @@ module cb_inreg (
     logic data_clock;
 
     always_latch begin
-        if (clear)     load_latched = 1'b0;
-        else if (!clk) load_latched = load_data;
+        if (CLEAR)     load_latched = 1'b0;
+        else if (!CLK) load_latched = LOAD;
     end
 
-    assign data_clock = clk & load_latched;
+    assign data_clock = CLK & load_latched;
 
-    always_ff @(posedge data_clock or posedge clear) begin
-        if (clear) data_q <= '0;
-        else       data_q <= data;
+    always_ff @(posedge data_clock or posedge CLEAR) begin
+        if (CLEAR) DINQ <= '0;
+        else       DINQ <= DIN;
     end
 
 endmodule

@@ -9,8 +9,8 @@ T {DN1 DN3 DN5 0.15/2.00: the delay, set by NMOS as the cell read current is} 96
 T {DP1..DP6 0.30/0.13, DN2 DN4 DN6 0.15/0.13: fast edges elsewhere} 960 -120 0 0 0.25 0.25 {}
 T {NP1 NP2 NP3 0.60/0.13, NN1 NN2 NN3 0.90/0.13: NAND of WLE, SAE_EN and the delayed WLE} 960 -90 0 0 0.25 0.25 {}
 T {WLE on the NAND directly, so SAE falls as soon as WLE falls} 960 -60 0 0 0.25 0.25 {}
-T {BP1 1.00/0.13, BN1 0.50/0.13, BP2 4.00/0.13, BN2 2.00/0.13: taper to the last stage} 960 -30 0 0 0.25 0.25 {}
-T {BP3 12.00/0.13, BN3 6.00/0.13: 16 amplifiers and 20 fF of wire, a sharp edge} 960 0 0 0 0.25 0.25 {}
+T {BP1 0.60/0.13, BN1 0.30/0.13, BP2 2.00/0.13, BN2 1.00/0.13: taper of three to the last stage} 960 -30 0 0 0.25 0.25 {}
+T {BP3 6.00/0.13, BN3 3.00/0.13: 16 small amplifier loads and 20 fF of wire, a 90 ps edge} 960 0 0 0 0.25 0.25 {}
 C {ipin.sym} 20 -150 0 0 {name=p1 lab=WLE}
 C {ipin.sym} 20 -120 0 0 {name=p2 lab=SAE_EN}
 C {opin.sym} 20 -90 0 0 {name=p3 lab=SAE}
@@ -106,32 +106,32 @@ C {lab_pin.sym} 320 670 0 1 {name=l69 lab=N1}
 C {lab_pin.sym} 280 700 0 0 {name=l70 lab=WLE}
 C {lab_pin.sym} 320 730 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 320 700 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=BP1 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=BP1 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 670 0 1 {name=l73 lab=VDDP}
 C {lab_pin.sym} 480 700 0 0 {name=l74 lab=NANDY}
 C {lab_pin.sym} 520 730 0 1 {name=l75 lab=B1}
 C {lab_pin.sym} 520 700 0 1 {name=l76 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 700 0 0 {name=BN1 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 700 0 0 {name=BN1 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 670 0 1 {name=l77 lab=B1}
 C {lab_pin.sym} 680 700 0 0 {name=l78 lab=NANDY}
 C {lab_pin.sym} 720 730 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 720 700 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 860 0 0 {name=BP2 l=0.13u w=4.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 860 0 0 {name=BP2 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 830 0 1 {name=l81 lab=VDDP}
 C {lab_pin.sym} 80 860 0 0 {name=l82 lab=B1}
 C {lab_pin.sym} 120 890 0 1 {name=l83 lab=B2}
 C {lab_pin.sym} 120 860 0 1 {name=l84 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 860 0 0 {name=BN2 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 860 0 0 {name=BN2 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 830 0 1 {name=l85 lab=B2}
 C {lab_pin.sym} 280 860 0 0 {name=l86 lab=B1}
 C {lab_pin.sym} 320 890 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 320 860 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 860 0 0 {name=BP3 l=0.13u w=12.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 860 0 0 {name=BP3 l=0.13u w=6.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 830 0 1 {name=l89 lab=VDDP}
 C {lab_pin.sym} 480 860 0 0 {name=l90 lab=B2}
 C {lab_pin.sym} 520 890 0 1 {name=l91 lab=SAE}
 C {lab_pin.sym} 520 860 0 1 {name=l92 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 860 0 0 {name=BN3 l=0.13u w=6.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 860 0 0 {name=BN3 l=0.13u w=3.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 830 0 1 {name=l93 lab=SAE}
 C {lab_pin.sym} 680 860 0 0 {name=l94 lab=B2}
 C {lab_pin.sym} 720 890 0 1 {name=l95 lab=VSS}

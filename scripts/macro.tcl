@@ -25,13 +25,14 @@ lappend lines ""
 lappend lines ".include cb_column.spice"
 lappend lines ".include cb_decoder.spice"
 lappend lines ".include ../build/logic/cb_logic.spice"
+lappend lines ".include ../build/logic/cb_inreg.spice"
 lappend lines ""
 lappend lines ".subckt cbsram16x16 $ports"
 lappend lines ""
 
-lappend lines "* Control logic, always on"
-lappend lines "xlogic  CLK CE WE SLEEP [sequence A 4] [sequence DIN $width] [sequence AQ 4] [sequence DINQ $width]"
-lappend lines "+       pre_l pre_b_l pen_b_l WLE SAE_EN wen_l BOOST slp_l READY DWL VDD VSS cb_logic"
+lappend lines "* Control logic, always on, and the input register on VDDP"
+lappend lines "xlogic  CLK CE WE SLEEP DWL pre_l pre_b_l pen_b_l WLE SAE_EN wen_l BOOST slp_l READY CLEAR LOAD VDD VSS cb_logic"
+lappend lines "xinreg  CLK CLEAR LOAD [sequence A 4] [sequence DIN $width] [sequence AQ 4] [sequence DINQ $width] VDDP VSS cb_inreg"
 lappend lines ""
 
 # The conditioning and sleep lines run across all sixteen columns. The three

@@ -312,8 +312,12 @@ proc stimulus::emit {output source} {
         incr row
     }
     if {$state(dout) ne {}} {
+        # The latch's own nodes too: DOUT alone lets the keeper settle either way.
         for {set bit 0} {$bit < $width} {incr bit} {
-            lappend lines ".ic v(dout$bit)=[expr {(($state(dout) >> $bit) & 1) ? {{vdd}} : 0}]"
+            set one [expr {($state(dout) >> $bit) & 1}]
+            set high {{vdd}}
+            lappend lines [format ".ic v(dout%d)=%s v(xmem.xout%d.keepb)=%s v(xmem.xout%d.keep)=%s" \
+                $bit [expr {$one ? $high : 0}] $bit [expr {$one ? 0 : $high}] $bit [expr {$one ? $high : 0}]]
         }
     }
     lappend lines ""

@@ -1,30 +1,42 @@
 # ============================================================================
-# to_spice.tcl  gate netlist of cb_logic to one SPICE subcircuit
+# to_spice.tcl  gate netlist of one block to a SPICE subcircuit
 # ============================================================================
 
-set top      cb_logic
 set kit      $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set cells    $kit/spice/sg13g2_stdcell.spice
 set liberty  $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set supplies {VDD VSS}
 
-set ports {CLK CE WE SLEEP}
-foreach {bus count} {A 4 DIN 16 AQ 4 DINQ 16} {
-    for {set bit 0} {$bit < $count} {incr bit} {
-        lappend ports $bus$bit
-    }
+# Ports of each subcircuit, in the order the levels above use
+set order {
+    cb_logic {CLK CE WE SLEEP DWL PRE PRE_b PEN_b WLE SAE_EN WEN BOOST SLP READY CLEAR LOAD}
+    cb_inreg {CLK CLEAR LOAD {A 4} {DIN 16} {AQ 4} {DINQ 16}}
 }
-lappend ports PRE PRE_b PEN_b WLE SAE_EN WEN BOOST SLP READY DWL VDD VSS
 
 proc fail {message} {
     puts stderr "to_spice: $message"
     exit 1
 }
 
-if {[llength $argv] != 2} {
-    fail "usage: tclsh to_spice.tcl NETLIST.v OUTPUT.spice"
+if {[llength $argv] != 3} {
+    fail "usage: tclsh to_spice.tcl TOP NETLIST.v OUTPUT.spice"
 }
-lassign $argv source target
+lassign $argv top source target
+if {![dict exists $order $top]} {
+    fail "no port order is known for $top"
+}
+set ports {}
+foreach entry [dict get $order $top] {
+    lassign $entry name count
+    if {$count eq ""} {
+        lappend ports $name
+        continue
+    }
+    for {set bit 0} {$bit < $count} {incr bit} {
+        lappend ports $name$bit
+    }
+}
+lappend ports {*}$supplies
 
 proc slurp {path} {
     if {[catch {open $path r} channel]} {
