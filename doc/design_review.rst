@@ -153,3 +153,42 @@ the march. Each is entered here with its fix.
        state. CLK must be low at power-up.
      - every macro bench starts with SLEEP high and CLK low from the
        operating point; the Icarus reset test is not built yet
+
+4. Changes after the first benches
+==================================
+
+The first macro runs changed the plan in three places. Each change was read
+against the specification in the same way as the findings above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The always-on logic leaked 551 nA at ff_hot in sleep, 26 flops at
+       about 12.8 nA each, so the macro drew 1127 nA against 500 nA.
+     - serious
+     - The input register moves from the always-on logic to VDDP. Its state
+       is not needed in sleep, the sleep clear empties it, and the first
+       access after wake-up loads it at the edge that accepts the access,
+       before any wordline or write driver opens.
+     - sleep.i_sleep_na at ff_hot; wake.bit_errors and wake.wake_ns
+   * - C2
+     - PU devices at L = 0.13 um leaked most of the 1.55 nA a cell at
+       ff_hot.
+     - serious
+     - PU at 0.60/0.20 um, which leaks 0.73 nA a cell and keeps the RSNM
+       gain.
+     - sleep.i_sleep_na; rsnm.gain_pct at every corner
+   * - C3
+     - Continuous reads drew 333.6 uA at tt against 300 uA, with the data
+       register clocked on every read and an oversized amplifier.
+     - serious
+     - The data register's clock is gated to accepted writes, and the sense
+       path is resized (design failures, sections 5.6 and 5.7).
+     - power.i_vdd_ua at tt (row read_current)

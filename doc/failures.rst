@@ -120,6 +120,27 @@ Symmetric long-channel inverters gave 1.39 ns at tt and followed PMOS and
 NMOS strength alike. Only the NMOS of stages 1, 3 and 5 are now long, so the
 delay follows the cell's NMOS current, at 1.09 ns at tt.
 
+5.6 Read current of the sense path
+----------------------------------
+
+The first macro power run drew 333.6 uA at tt against 300 uA. Sixteen
+amplifiers took 68 uA, because the latch NMOS at 2.00/0.60 put about 16 fF on
+Q and QB, one of which swings fully on every read, and the chain then drove
+about 120 fF of SAE gates. The amplifier now has a 1.00/0.30 pair, 0.50/0.13
+latch NMOS, 0.30/0.13 latch PMOS, minimum reset devices and a 0.50/0.13 tail,
+the chain's taper is halved, and the NOR gates, write stacks and output
+inverter of cb_dout are about half their first size. The sense path fell from
+139 to 71 uA. The cost is an amplifier offset sigma of 18.7 mV at a 0.8 V
+common mode, against 8.1 mV before, which the near full-swing split at SAE
+still covers.
+
+5.7 Data register clocked on every read
+---------------------------------------
+
+The sixteen data flops of the input register drew about 1.6 uA each at tt
+with the clock running, on reads too. Their clock is now gated by a latch and
+an AND gate, enabled only for an accepted write.
+
 6. Read margin gain
 ===================
 
@@ -170,16 +191,40 @@ and RSNM at VDD.
 
 Attempt 2 is built. It ties for the best worst corner and keeps the most
 absolute margin, at 11 to 16 mV less RSNM than the first cut and about 21 %
-less read current. Eight diode sizes were also tried, and none moved the
+less read current. Its PU devices were then set to 0.60/0.20 um for the
+sleep current (section 7.1), which moves the gain at sf_cold from 6.5 to
+6.4 %. Eight diode sizes were also tried, and none moved the
 worst corner by more than a point, because the PMOS diode puts the sf_cold
 rail about 70 mV above ss_cold while both corners peak near 0.575 V. Ten
 percent at ss_cold and sf_cold needs a measure that the architecture leaves
 to later work, such as a read assist, so the row stays open.
 
-7. Testbenches
+7. Sleep current
+================
+
+7.1 Always-on logic and cell pull-ups
+-------------------------------------
+
+The first sleep run gave 1127 nA at ff_hot against 500 nA. A run with an
+ammeter in every block's supply put 551 nA in the always-on logic, where each
+of its 26 flops leaks about 12.8 nA, and 428 nA in the columns, where the PU
+devices at L = 0.13 um leaked most of the 1.55 nA a cell. The input register
+now sits on VDDP, since its state is not needed in sleep and the first access
+after wake-up loads it, and the PU devices are 0.60/0.20 um, which leaks
+0.73 nA a cell and keeps the RSNM gain at sf_cold (6.4 % against 6.5 %). The
+sleep current fell to 527 nA.
+
+7.2 DOUT lost in the sleep operating point
+------------------------------------------
+
+The sleep bench set DOUT by an initial condition on the output alone, and the
+latches settled to 0 from their unset inner nodes. The stimulus now sets the
+keeper nodes too.
+
+8. Testbenches
 ==============
 
-7.1 Operating point of the whole macro
+8.1 Operating point of the whole macro
 --------------------------------------
 
 The first access run took 7 minutes for 40 ns at tt, and most of it went to
@@ -191,7 +236,7 @@ march, power and pairleak benches now start from their initial conditions
 same access time within 0.5 % in 70 s. The wake and sleep benches keep the
 operating point, since they start from the sleep equilibrium.
 
-7.2 Measures run twice in the pair-leak bench
+8.2 Measures run twice in the pair-leak bench
 ---------------------------------------------
 
 A control section in the pair-leak bench ran its transient and then, in
@@ -199,3 +244,10 @@ batch mode, the stimulus measures ran a second time on vectors that no
 longer existed, so signoff saw failed measures. The bench now uses plain
 measures only, with a ramp that bounds the trip time where the split never
 reaches 100 mV.
+
+8.3 Time-out of the march bench
+-------------------------------
+
+The first march run at tt stopped at signoff's default limit of 30 minutes
+a run. The march bench now allows 120 minutes and the wake bench 60, and the
+wake bench takes a 2 ns print step, since its 1 us of sleep needs no finer one.

@@ -35,15 +35,17 @@ lappend lines "xlogic  CLK CE WE SLEEP DWL pre_l pre_b_l pen_b_l WLE SAE_EN wen_
 lappend lines "xinreg  CLK CLEAR LOAD [sequence A 4] [sequence DIN $width] [sequence AQ 4] [sequence DINQ $width] VDDP VSS cb_inreg"
 lappend lines ""
 
-# The conditioning and sleep lines run across all sixteen columns. The three
-# that switch every cycle take buf_4, which drives their 60 fF in about
-# 0.1 ns at less internal charge than buf_8; SLP keeps buf_8 for the header.
-lappend lines "* Control line drivers, always on"
-lappend lines "xdpre   PRE    pre_l    VDD VSS sg13g2_buf_4"
-lappend lines "xdpreb  PRE_b  pre_b_l  VDD VSS sg13g2_buf_4"
-lappend lines "xdpenb  PEN_b  pen_b_l  VDD VSS sg13g2_buf_4"
-lappend lines "xdslp   SLP    slp_l    VDD VSS sg13g2_buf_8"
-lappend lines "xdwen   WEN    wen_l    VDD VSS sg13g2_buf_4"
+# The conditioning and sleep lines run across all sixteen columns. PRE_b and
+# PEN_b must stay high in sleep, so their drivers are on VDD, as is SLP's;
+# buf_2 drives their 60 fF in about 0.2 ns at half the leakage of buf_4. PRE
+# and WEN are low in sleep, so their drivers sit on VDDP and leak nothing
+# once it has collapsed.
+lappend lines "* Control line drivers"
+lappend lines "xdpre   PRE    pre_l    VDDP VSS sg13g2_buf_4"
+lappend lines "xdpreb  PRE_b  pre_b_l  VDD  VSS sg13g2_buf_2"
+lappend lines "xdpenb  PEN_b  pen_b_l  VDD  VSS sg13g2_buf_2"
+lappend lines "xdslp   SLP    slp_l    VDD  VSS sg13g2_buf_4"
+lappend lines "xdwen   WEN    wen_l    VDDP VSS sg13g2_buf_4"
 lappend lines ""
 
 lappend lines "* Periphery supply, rail and timing"
