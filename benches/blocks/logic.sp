@@ -1,9 +1,7 @@
 * logic.sp  edge delays of the synthesised cb_logic
-* ============================================================================
-* logic.sp  edge delays of the synthesised cb_logic
-* ============================================================================
 
 .include ../../build/logic/cb_logic.spice
+.include ../../build/logic/cb_inreg.spice
 .include ../../spice/cb_decoder.spice
 
 * ----------------------------------------------------------------------------
@@ -56,12 +54,12 @@ Xbd15  din15  dfirst   vdd  0  sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * The decoder closes the DWL loop; the other outputs carry estimated loads of
 * the column blocks they drive.
-Xlogic  clk ce we sleep a0 a1 a2 a3
+Xlogic  clk ce we sleep dwl pre pre_b pen_b wle sae_en wen boost slp ready clear load vdd 0  cb_logic
+Xinreg  clk clear load a0 a1 a2 a3
 +       din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 +       aq0 aq1 aq2 aq3
 +       dinq0 dinq1 dinq2 dinq3 dinq4 dinq5 dinq6 dinq7
-+       dinq8 dinq9 dinq10 dinq11 dinq12 dinq13 dinq14 dinq15
-+       pre pre_b pen_b wle sae_en wen boost slp ready dwl vdd 0  cb_logic
++       dinq8 dinq9 dinq10 dinq11 dinq12 dinq13 dinq14 dinq15 vddp 0  cb_inreg
 
 Xdec    aq0 aq1 aq2 aq3 wle slp
 +       wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

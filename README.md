@@ -39,6 +39,19 @@ yet, and estimated wire loads stand in for the layout.
 
 RESULTS_TABLE
 
+Rows that are not met, and the parts of the specification not built yet
+(the model, the logic's own bench and flow, the column layout and the
+planted faults), stand in `signoff/pending`, which CI prints with each run.
+
+## Simulation cost
+
+The macro holds about 3,000 PSP devices, and ngspice takes about 25 ms for
+each Newton iteration of it on one core. The benches that need no sleep
+equilibrium start from initial conditions, since the operating point of the
+whole macro alone takes minutes.
+
+SIMULATION_COST
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design
