@@ -71,7 +71,9 @@ xkick   kick     xcol3.blb cparasitic c={kick_cap}
 * that reaches 100 mV at 320 ns stands in where the split never gets there,
 * so the figure is then a lower bound.
 vwin    win 0 pwl(0 0 30n 0 320n 0.1 330n 0.11)
-.tran 1n 330n uic
+* The step is capped at 0.1 ns. A longer step could leap over the firing
+* of the sense chain and leave a state that no shorter step continued.
+.tran 1n 330n 0 0.1n uic
 .save v(clk) v(xmem.pre_b) v(xmem.wl15) v(xcol2.bl) v(xcol2.blb) v(xcol3.bl) v(xcol3.blb) v(win)
 +     v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)

@@ -15,7 +15,9 @@
 * Analysis
 * ============================================================================
 
-.tran 0.2n 190n uic
+* The step is capped at 0.1 ns. A longer step could leap over the firing
+* of the sense chain and leave a state that no shorter step continued.
+.tran 0.2n 190n 0 0.1n uic
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 +     v(xmem.boost) v(xmem.rail) i(vdd) i(vibias)

@@ -26,7 +26,9 @@ block is drawn yet.
 =======
 
 The macro has the pins below. Inputs are registered at the rising edge of
-CLK, except that the release of SLEEP is sampled at the falling edge.
+CLK, except that the release of SLEEP is sampled at the falling edge. An
+input must hold for 0.3 ns after the edge, the hold time at which the march
+bench moves every input. The setup time is not characterised yet.
 
 .. list-table::
    :header-rows: 1

@@ -5,11 +5,11 @@ cbsram16x16 design review of the plan
 1. Scope
 ========
 
-The plan was reviewed against the specification before any circuit existed.
-Each finding below is a case that fails in the plan as first written, worked
-by hand at its worst corner. The fix is the one built, and the covering bench
-names the figure that now shows the case. Figures are schematic figures from
-the run named in section 3.
+The plan was read against the specification before any circuit existed.
+Each finding below is a case that fails in the plan as first written, at its
+worst corner. The fix is the one built, the covering bench names the figure
+that shows the case, and the last column gives that figure now. Figures are
+schematic figures from the whole CI run named in the README.
 
 2. Findings
 ===========
@@ -189,6 +189,7 @@ against the specification in the same way as the findings above.
      - Continuous reads drew 333.6 uA at tt against 300 uA, with the data
        register clocked on every read and an oversized amplifier.
      - serious
-     - The data register's clock is gated to accepted writes, and the sense
-       path is resized (design failures, sections 5.6 and 5.7).
+     - The sense path is resized (design failures, section 5.6). A clock
+       gate on the data register saved 24 uA but broke hold at ss_cold
+       and was taken out again (sections 5.7 and 4.2).
      - power.i_vdd_ua at tt (row read_current)

@@ -77,6 +77,20 @@ Synthesis failed its final check after buffer insertion because the kit's
 cells had no known port directions. The Liberty is now read with -lib before
 the RTL.
 
+4.2 Hold of the gated data clock
+--------------------------------
+
+The first whole CI run read 480 wrong bits in the march at ss_cold and at
+fs_hot, and none at ff_hot. Every word of a checkerboard or inverse write
+that was followed by another write held the data of the next write. The AND
+gate that clocked the sixteen data flops reached them 306 ps after CLK at
+ss_cold, against 330 ps for DIN moving at the 0.3 ns hold limit, in a bench
+of the register alone; in the macro the heavier CLK net used up the rest. The
+data flops now run on CLK, as the address flops do, and load DIN through a
+multiplexer only for an accepted write. The register alone then keeps its
+word with DIN moving at the clock edge itself at ss_cold. The cost is 23.6 uA
+of read current at tt (power bench, 244.6 uA against 221.1 uA before).
+
 5. Sense path
 =============
 
@@ -138,8 +152,9 @@ still covers.
 ---------------------------------------
 
 The sixteen data flops of the input register drew about 1.6 uA each at tt
-with the clock running, on reads too. Their clock is now gated by a latch and
-an AND gate, enabled only for an accepted write.
+with the clock running, on reads too. Their clock was then gated by a latch
+and an AND gate, enabled only for an accepted write. Section 4.2 gives why
+that gate was taken out again.
 
 6. Read margin gain
 ===================
@@ -249,5 +264,23 @@ reaches 100 mV.
 -------------------------------
 
 The first march run at tt stopped at signoff's default limit of 30 minutes
-a run. The march bench now allows 120 minutes and the wake bench 60, and the
-wake bench takes a 2 ns print step, since its 1 us of sleep needs no finer one.
+a run. The march and wake benches now allow 120 minutes each, since the wake
+bench took 54 minutes at ss_cold in the first whole CI run.
+
+8.4 Time step too small at the firing of the sense chain
+--------------------------------------------------------
+
+The first whole CI run stopped 16 runs with a time step too small: the march
+at tt and sf_cold, the wake bench at fs_hot, and 12 of the 80 access runs of
+the mismatch row. Each stop came 1.6 to 2.0 ns after a rising edge, where
+the sense chain fires. In the access run at fs_hot, sample 4, the step had
+grown to 165 ps while the lines split, and the last accepted step leapt
+over the firing; no step from that point converged, down to 2.5e-22 s.
+ngspice names the first node that fails its test, here the reference node of
+the host's bias mirror, which was not the cause: a smooth gate on the host
+source, a constant source, a buffered mirror gate and a shorter mirror each
+moved the stop elsewhere or to another sample. The trapezoidal method and
+raising the iteration limit to 100 did not help either. A tighter relative
+tolerance of 1e-4 passed the four hardest samples but doubled the run time.
+Every bench that reads now caps the step at 0.1 ns, which passed the same
+four samples for about 15 % more time, and KLU takes back about as much.

@@ -22,25 +22,15 @@ module cb_inreg (
     end
 
     // ------------------------------------------------------------------------
-    // Data register, clocked only for an accepted write
+    // Data register, loaded only for an accepted write
     // ------------------------------------------------------------------------
 
-    // The enable is latched while CLK is low, so the gated clock cannot
-    // glitch in the high phase. Sixteen flops clocked on every read would
-    // cost about 25 uA at 100 MHz.
-    logic load_latched;
-    logic data_clock;
-
-    always_latch begin
-        if (CLEAR)     load_latched = 1'b0;
-        else if (!CLK) load_latched = LOAD;
-    end
-
-    assign data_clock = CLK & load_latched;
-
-    always_ff @(posedge data_clock or posedge CLEAR) begin
-        if (CLEAR) DINQ <= '0;
-        else       DINQ <= DIN;
+    // The flops run on CLK itself, like the address: a gated clock reached
+    // them about 0.3 ns late at ss_cold, and DIN moving at the hold limit
+    // was written into the word before it.
+    always_ff @(posedge CLK or posedge CLEAR) begin
+        if (CLEAR)     DINQ <= '0;
+        else if (LOAD) DINQ <= DIN;
     end
 
 endmodule
