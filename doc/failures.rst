@@ -284,3 +284,11 @@ raising the iteration limit to 100 did not help either. A tighter relative
 tolerance of 1e-4 passed the four hardest samples but doubled the run time.
 Every bench that reads now caps the step at 0.1 ns, which passed the same
 four samples for about 15 % more time, and KLU takes back about as much.
+
+The second whole CI run, with the cap, still stopped three access samples
+and the march at ss_cold, this time 2.1 ns after the start, with the host's
+IBIAS node nearly unloaded while the cells settled. A shunt of 1e11 ohm on
+every node passed the access sample but not the march. Absolute tolerances
+of 10 pA and 50 uV, against the defaults of 1 pA and 1 uV, passed both and
+all 15 access samples that had stopped in either run. The figures of the
+benches are in nA and mV, well above these tolerances.
