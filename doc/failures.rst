@@ -292,3 +292,8 @@ every node passed the access sample but not the march. Absolute tolerances
 of 10 pA and 50 uV, against the defaults of 1 pA and 1 uV, passed both and
 all 15 access samples that had stopped in either run. The figures of the
 benches are in nA and mV, well above these tolerances.
+
+The third whole CI run, with both changes, still stopped one access run, at
+ff_hot with mismatch sample 1, 26.2 ns into the run as the sense chain
+fired, after 40 runs had finished without a stop. That row stays open on the
+pending list until the cause is found.
