@@ -102,10 +102,43 @@ access is accepted at the next rising edge.
 4. Characteristics
 ==================
 
-The figures below come from the run named in the README. Each is the worst
-over the corners of the row.
+The table gives the figures of the main benches. They come from the whole CI run of 24
+December 2026 on commit 5d676df, on the schematic with estimated wire loads.
 
-CHARACTERISTICS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 38
+
+   * - Parameter
+     - Condition
+     - Figure (range over the corners)
+   * - Read access, clock to DOUT
+     - five corners
+     - 1.63 (ff_hot) to 3.34 (ss_cold) ns
+   * - Wake-up, SLEEP release to first valid DOUT
+     - four corners, ss_cold open
+     - 16.5 (ff_hot) to 17.8 (fs_hot) ns
+   * - Sleep current into VDD and IBIAS
+     - ff_hot
+     - 487 (ff_hot) nA
+   * - Supply current, continuous reads
+     - tt, 100 MHz
+     - 245 (tt) uA
+   * - Read static noise margin
+     - five corners
+     - 209 (fs_hot) to 271 (sf_cold) mV
+   * - RSNM gain over a column precharged to VDD
+     - five corners
+     - 6.38 (sf_cold) to 10.8 (ff_hot) %
+   * - Pair trip time over release-to-wordline delay
+     - five corners
+     - 605 (ff_hot) to 995 (tt)
+   * - Idle line leakage over a column precharged to VDD
+     - ff_hot
+     - 0.781 (ff_hot)
+   * - RAIL one period after wake-up
+     - four corners, ss_cold open
+     - 0.545 (fs_hot) to 0.869 (ff_hot) V
 
 5. Open items
 =============

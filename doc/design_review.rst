@@ -19,13 +19,14 @@ that covers it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 8 28 28
+   :widths: 6 26 8 24 22 18
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Result now
    * - R1
      - Inputs held only to the falling clock edge rewrite the word just
        written, and an address that moves at the fall gives the next row a
@@ -37,6 +38,7 @@ that covers it.
      - march.bit_errors at every corner, with inputs moving at the hold
        limit, consecutive words opposite and DIN toggling on every write
        (rows write_read_tt and write_read)
+     - march.bit_errors 0 at all 5 corners
    * - R2
      - A plain wide sink as boost drags RAIL down, and in sleep the diode
        charges the unloaded MIM up, so RAIL starts high at wake-up.
@@ -46,6 +48,9 @@ that covers it.
        through the low phase after release.
      - wake.rail_eq_e0_v, rail_eq_e1_v, rail_long_e0_v, rail_long_e1_v;
        power.boost_active_v
+     - wake.rail_eq_e0_v 0.0258 (fs_hot) to 0.217 (sf_cold), rail_eq_e1_v
+       0.545 (fs_hot) to 0.869 (ff_hot); power.boost_active_v 0.000634
+       (tt)
    * - R3
      - At ss_cold VDD is below 2 |Vtp|, so PMOS switches alone cannot pass
        RAIL and the old split survives precharge. Precharge also overlapped
@@ -55,6 +60,9 @@ that covers it.
        only after the dummy wordline DWL is low.
      - access.release_bl_v, access.release_blb_v and access.bit_errors
        (word 0 then word 15 of opposite data), every corner
+     - access.release_bl_v 0.543 (ss_cold) to 0.869 (ff_hot),
+       release_blb_v 0.546 (ss_cold) to 0.869 (ff_hot); access.bit_errors
+       0 at all 5 corners
    * - R4
      - The pair's own Vt offset, amplified between release and wordline
        rise, sets a split against the data far above the leakage term.
@@ -63,6 +71,8 @@ that covers it.
        The split budget carries the offset term.
      - access.split_wl_mv under 16 mismatch samples (row read_mismatch);
        pairleak.trip_ratio_offset for a three-sigma pair
+     - access.split_wl_mv -5.26 to 16.46 mV over the mismatch runs;
+       pairleak.trip_ratio_offset 18.7 (ss_cold) to 62.2 (ff_hot)
    * - R5
      - At ff_hot RAIL sits so high that lowering the lines gains almost no
        RSNM, below the 10 % row.
@@ -70,6 +80,8 @@ that covers it.
      - RSNM was swept against line level at the five corners first, and the
        diode sized to keep RAIL inside the window at fast PMOS corners.
      - rsnm.gain_pct at every corner (row read_margin_gain); make sweep
+     - rsnm.gain_pct 6.38 (sf_cold) to 10.8 (ff_hot); row
+       read_margin_gain is pending
    * - R6
      - The RSNM bench held the lines at the generator output with WL high,
        a level the macro never has after an access.
@@ -78,6 +90,8 @@ that covers it.
        butterfly is taken at the higher of that level and RAIL through
        100 ohm.
      - rsnm.line_level_v against access.release_bl_v
+     - rsnm.line_level_v 0.556 (ss_cold) to 0.887 (ff_hot) against
+       access.release_bl_v 0.543 (ss_cold) to 0.869 (ff_hot)
    * - R7
      - Decap fill of the stock flow adds gate leakage to the always-on
        logic in sleep and breaks the kit's DRC.
@@ -86,6 +100,7 @@ that covers it.
        netlist of the logic.
      - sleep.i_sleep_na at ff_hot with the synthesised netlist; the flow's
        own rows are not built yet
+     - sleep.i_sleep_na 487 (ff_hot)
    * - R8
      - DOUT driven from VDDP sags through mid-rail in sleep and loses a
        word read just before SLEEP.
@@ -94,18 +109,25 @@ that covers it.
        word through sleep.
      - sleep.dout0_v, dout1_v and i_load_na; wake.bit_errors includes a
        check of DOUT after 1 us of sleep entered right after a read
+     - sleep.dout0_v 1.09e-06 (ff_hot), dout1_v 1.32 (ff_hot), i_load_na
+       57.1 (ff_hot); wake.bit_errors 0 at all 4 corners
    * - R9
      - An open IBIAS pin winds up in sleep and pulls RAIL down at wake-up.
      - moderate
      - The IBIAS diode stays on its pin. Every bench models the host
        reference as a PMOS mirror from VDD switched by SLEEP.
      - sleep.ibias_v and i_ibias_na; wake.ibias_sleep_v and ibias_peak_ua
+     - sleep.ibias_v 0.00706 (ff_hot), i_ibias_na 0.175 (ff_hot);
+       wake.ibias_sleep_v 0.394 (ff_hot) to 0.519 (sf_cold),
+       ibias_peak_ua 5.29 (fs_hot) to 5.94 (ff_hot)
    * - R10
      - The planned decks cost three to five CPU hours.
      - serious
      - Data by .ic where no write is asked for, the clock stopped in sleep,
        access in four cycles, faults on short decks.
      - seconds per simulated cycle and the whole CI time in the README
+     - 19.7 s a cycle (march) and 18.5 s a cycle (access) at tt; the
+       whole CI took 69 min, against the 30 min aimed at
 
 3. Second reading
 =================
@@ -115,13 +137,14 @@ the march. Each is entered here with its fix.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 8 28 28
+   :widths: 6 26 8 24 22 18
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Result now
    * - S1
      - SLEEP released just after a rising edge is sampled one period later,
        and the first read ends 22.6 ns after release.
@@ -130,6 +153,7 @@ the march. Each is entered here with its fix.
        through the low phase, and the first access is accepted at the next
        rising edge.
      - wake.wake_ns, with every release 0.2 ns after a falling edge
+     - wake.wake_ns 16.5 (ff_hot) to 17.8 (fs_hot)
    * - S2
      - SLEEP rising just after an accepted edge aborts the read or cuts the
        write short.
@@ -138,6 +162,7 @@ the march. Each is entered here with its fix.
        accepted access always finishes its high phase.
      - wake.bit_errors: a write and a read each followed by SLEEP rising
        at the hold limit
+     - wake.bit_errors 0 at all 4 corners
    * - S3
      - A decoder that maps two addresses to one word passes checkerboard
        and the restoring march element.
@@ -145,6 +170,7 @@ the march. Each is entered here with its fix.
      - The march ends with an element that reads each word before writing
        it and restores nothing.
      - march.bit_errors (rows write_read_tt and write_read)
+     - march.bit_errors 0 at all 5 corners
    * - S4
      - With the clock stopped, a WLE or WEN register that powers up high
        blocks the sleep set.
@@ -153,6 +179,7 @@ the march. Each is entered here with its fix.
        state. CLK must be low at power-up.
      - every macro bench starts with SLEEP high and CLK low from the
        operating point; the Icarus reset test is not built yet
+     - not built yet: the reset test is on the pending list (logic_reset)
 
 4. Changes after the first benches
 ==================================
@@ -162,13 +189,14 @@ against the specification in the same way as the findings above.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 8 28 28
+   :widths: 6 26 8 24 22 18
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Result now
    * - C1
      - The always-on logic leaked 551 nA at ff_hot in sleep, 26 flops at
        about 12.8 nA each, so the macro drew 1127 nA against 500 nA.
@@ -178,6 +206,8 @@ against the specification in the same way as the findings above.
        access after wake-up loads it at the edge that accepts the access,
        before any wordline or write driver opens.
      - sleep.i_sleep_na at ff_hot; wake.bit_errors and wake.wake_ns
+     - sleep.i_sleep_na 487 (ff_hot); wake.wake_ns 16.5 (ff_hot) to 17.8
+       (fs_hot)
    * - C2
      - PU devices at L = 0.13 um leaked most of the 1.55 nA a cell at
        ff_hot.
@@ -185,6 +215,8 @@ against the specification in the same way as the findings above.
      - PU at 0.60/0.20 um, which leaks 0.73 nA a cell and keeps the RSNM
        gain.
      - sleep.i_sleep_na; rsnm.gain_pct at every corner
+     - sleep.i_sleep_na 487 (ff_hot); rsnm.gain_pct 6.38 (sf_cold) to
+       10.8 (ff_hot)
    * - C3
      - Continuous reads drew 333.6 uA at tt against 300 uA, with the data
        register clocked on every read and an oversized amplifier.
@@ -193,3 +225,4 @@ against the specification in the same way as the findings above.
        gate on the data register saved 24 uA but broke hold at ss_cold
        and was taken out again (sections 5.7 and 4.2).
      - power.i_vdd_ua at tt (row read_current)
+     - power.i_vdd_ua 245 (tt)

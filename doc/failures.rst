@@ -297,3 +297,12 @@ The third whole CI run, with both changes, still stopped one access run, at
 ff_hot with mismatch sample 1, 26.2 ns into the run as the sense chain
 fired, after 40 runs had finished without a stop. That row stays open on the
 pending list until the cause is found.
+
+The fourth whole CI run finished with the march at 0 bit errors at all five
+corners, but the wider tolerances brought two stops of their own: one RSNM
+mismatch run at ff_hot (sample 11) 1.1 ns after its start, and the
+operating point of the wake bench at ss_cold, both of which had run with the
+default tolerances. These rows stay open on the pending list. The stops
+follow no single node, setting or bench, and a fix must be shown on all the
+runs that stopped in the four whole runs before it replaces the present
+settings.

@@ -33,11 +33,36 @@ and Sheikholeslami, sections II and III).
 
 ## Results
 
-The table gives the figure of each row of the specification as the last
-whole run measured it. Every figure is a schematic figure: no block is drawn
-yet, and estimated wire loads stand in for the layout.
+The table gives the worst figure of each row of the specification from the
+whole CI run of 24 December 2026 on a clean clone of commit 5d676df. That
+run ended SIGNOFF FAIL: ngspice stopped one RSNM mismatch run, one access
+mismatch run and the wake bench at ss_cold, so those rows have no figure and
+stand open in `signoff/pending` (design failures, section 8.4). Every
+figure is a schematic figure: no block is drawn yet, and estimated wire loads
+stand in for the layout.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| `write_read_tt` | at most 0 bits | 0 bits | tt | met on the schematic |
+| `write_read` | at most 0 bits | 0 bits | tt | met on the schematic |
+| `read_mismatch` | at most 0 bits | none | - | not measured |
+| `read_access` | at most 5 ns | 3.339 ns | ss_cold | met on the schematic |
+| `rsnm_mean` | at least 60 mV | none | - | not measured |
+| `rsnm_sigma` | at most 150 mV | none | - | not measured |
+| `read_margin_gain` | at least 10 % | 6.3779 % | sf_cold | missed on the schematic |
+| `wake_time` | at most 20 ns | none | - | not measured |
+| `sleep_retention` | at most 0 bits | none | - | not measured |
+| `sleep_current` | at most 500 nA | 486.78 nA | ff_hot | met on the schematic |
+| `read_current` | at most 300 uA | 244.66 uA | tt | met on the schematic |
+| `pair_leak` | at least 1 x | 604.59 x | ff_hot | met on the schematic |
+| `model_agreement` | at most 15 % | none | - | not measured |
+| `logic_bench` | at most 0 errors | none | - | not measured |
+| `logic_reset` | at most 0 outputs | none | - | not measured |
+| `flow_violations` | at most 0 violations | none | - | not measured |
+| `flow_slack_slow` | at least 0 ns | none | - | not measured |
+| `flow_slack_fast` | at least 0 ns | none | - | not measured |
+| `read_access_3ns` | at most 3 ns | 3.339 ns | ss_cold | missed on the schematic (stretch) |
+| `idle_leak_ratio` | at most 0.5 x | 0.78147 x | ff_hot | missed on the schematic (stretch) |
 
 Rows that are not met, and the parts of the specification not built yet
 (the model, the logic's own bench and flow, the column layout and the
@@ -50,7 +75,13 @@ each Newton iteration of it on one core. The benches that need no sleep
 equilibrium start from initial conditions, since the operating point of the
 whole macro alone takes minutes.
 
-SIMULATION_COST
+The figures below come from the same run. One march run at tt took 3207 s of
+analysis for 163 clock cycles, 19.7 s a cycle, and one access run at tt took
+67 s for 3.6 cycles, 18.5 s a cycle, each on one core. The whole CI run took
+69 minutes on the 8 cores of this machine. That misses the 30 minutes aimed at
+for 8 cores and the 100 minutes for 2 cores (design review, R10), and stays
+inside the 120-minute limit of CI. The march and wake benches set the length
+of the run.
 
 ## Use
 
