@@ -49,7 +49,7 @@ that covers it.
      - wake.rail_eq_e0_v, rail_eq_e1_v, rail_long_e0_v, rail_long_e1_v;
        power.boost_active_v
      - wake.rail_eq_e0_v 0.0258 (fs_hot) to 0.217 (sf_cold), rail_eq_e1_v
-       0.545 (fs_hot) to 0.869 (ff_hot); power.boost_active_v 0.000634
+       0.545 (fs_hot) to 0.869 (ff_hot), ss_cold stopped; power.boost_active_v 0.000634
        (tt)
    * - R3
      - At ss_cold VDD is below 2 |Vtp|, so PMOS switches alone cannot pass
@@ -110,7 +110,7 @@ that covers it.
      - sleep.dout0_v, dout1_v and i_load_na; wake.bit_errors includes a
        check of DOUT after 1 us of sleep entered right after a read
      - sleep.dout0_v 1.09e-06 (ff_hot), dout1_v 1.32 (ff_hot), i_load_na
-       57.1 (ff_hot); wake.bit_errors 0 at all 4 corners
+       57.1 (ff_hot); wake.bit_errors 0 at four corners, ss_cold stopped
    * - R9
      - An open IBIAS pin winds up in sleep and pulls RAIL down at wake-up.
      - moderate
@@ -153,7 +153,8 @@ the march. Each is entered here with its fix.
        through the low phase, and the first access is accepted at the next
        rising edge.
      - wake.wake_ns, with every release 0.2 ns after a falling edge
-     - wake.wake_ns 16.5 (ff_hot) to 17.8 (fs_hot)
+     - wake.wake_ns 16.5 (ff_hot) to 17.8 (fs_hot), ss_cold
+       stopped
    * - S2
      - SLEEP rising just after an accepted edge aborts the read or cuts the
        write short.
@@ -162,7 +163,7 @@ the march. Each is entered here with its fix.
        accepted access always finishes its high phase.
      - wake.bit_errors: a write and a read each followed by SLEEP rising
        at the hold limit
-     - wake.bit_errors 0 at all 4 corners
+     - wake.bit_errors 0 at four corners, ss_cold stopped
    * - S3
      - A decoder that maps two addresses to one word passes checkerboard
        and the restoring march element.
@@ -207,7 +208,7 @@ against the specification in the same way as the findings above.
        before any wordline or write driver opens.
      - sleep.i_sleep_na at ff_hot; wake.bit_errors and wake.wake_ns
      - sleep.i_sleep_na 487 (ff_hot); wake.wake_ns 16.5 (ff_hot) to 17.8
-       (fs_hot)
+       (fs_hot), ss_cold stopped
    * - C2
      - PU devices at L = 0.13 um leaked most of the 1.55 nA a cell at
        ff_hot.

@@ -70,8 +70,9 @@ planted faults), stand in `signoff/pending`, which CI prints with each run.
 
 ## Simulation cost
 
-The macro holds about 3,000 PSP devices, and ngspice takes about 25 ms for
-each Newton iteration of it on one core. The benches that need no sleep
+The macro holds about 3,800 PSP devices with its logic, and ngspice took
+27 ms for each Newton iteration of it on one core (its own count of an
+access run at tt, schematic, with KLU). The benches that need no sleep
 equilibrium start from initial conditions, since the operating point of the
 whole macro alone takes minutes.
 
