@@ -11,9 +11,9 @@ RTL       := $(wildcard rtl/*.sv)
 PROGRAMS  := $(wildcard benches/programs/*.txt)
 STIMULI   := $(patsubst benches/programs/%.txt,$(BUILD)/stimulus/%.spice,$(PROGRAMS))
 
-.PHONY: all netlists logic stimulus macro check write-read test sweep clean
+.PHONY: all netlists logic stimulus macro layout plot-layout check rules write-read test sweep clean
 
-all: netlists logic stimulus macro
+all: netlists logic stimulus macro layout
 
 # ---------------------------------------------------------------------------
 # Leaf netlists from the xschem schematics
@@ -65,18 +65,43 @@ $(BUILD)/macro/cbsram16x16.spice: scripts/macro.tcl
 	tclsh scripts/macro.tcl $@
 
 # ---------------------------------------------------------------------------
+# Drawn column and its own rule check
+# ---------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/cb_column.gds
+
+# Magic leaves an old GDS in place when the script stops, so it is removed first.
+$(BUILD)/layout/cb_column.gds: layout/cb_column.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@: see $(@D)/magic.log"; exit 1; }
+
+# The picture is committed, so it is remade by hand after a layout change.
+plot-layout: $(BUILD)/layout/cb_column.gds
+	$(PYTHON_EXE) layout/plot.py
+
+rules: $(BUILD)/layout/cb_column.gds layout/rules.tcl layout/rules.drc
+	tclsh layout/rules.tcl $(BUILD)/layout/cb_column.gds $(BUILD)/layout/rules.txt
+
+# ---------------------------------------------------------------------------
 # Sign-off and longer sweeps
 # ---------------------------------------------------------------------------
 
 check: stimulus
 	tclsh tests/stimulus.test
+	tclsh tests/butterfly.test
+	tclsh tests/rules.test
 
 write-read: all
 	signoff sim signoff/sram.toml march --corner tt
 
-test: all check
+test: all check rules
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
+	signoff run signoff/column.toml
 	signoff run signoff/sram.toml
 
 sweep: all

@@ -35,4 +35,10 @@
 .meas tran split_wl_mv   find par('1000*(v(xmem.xcol0.bl)-v(xmem.xcol0.blb))') when v(xmem.wl15)='vdd/2' rise=1 td=24n
 .meas tran split_sae_mv  find par('1000*(v(xmem.xcol0.bl)-v(xmem.xcol0.blb))') when v(xmem.sae)='vdd/2' rise=1 td=24n
 .meas tran rail_v        find v(xmem.rail) at=24.9n
+
+* Hold of precharge after the second read: the wordline must be low before
+* PRE_b falls, and the dummy wordline sets the margin.
+.meas tran t_wordline_off  when v(xmem.wl15)='vdd/2'  fall=1 td=24n
+.meas tran t_precharge_on  when v(xmem.pre_b)='vdd/2' fall=1 td=24n
+.meas tran precharge_margin_ns param='1e9*(t_precharge_on-t_wordline_off)'
 .end

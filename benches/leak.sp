@@ -67,25 +67,36 @@ Xref15  refbl refblb low vdd_ref 0 cb_bitcell
 +   v(xref4.q)=0 v(xref4.qb)={vdd} v(xref5.q)=0 v(xref5.qb)={vdd} v(xref6.q)=0 v(xref6.qb)={vdd} v(xref7.q)=0 v(xref7.qb)={vdd}
 +   v(xref8.q)=0 v(xref8.qb)={vdd} v(xref9.q)=0 v(xref9.qb)={vdd} v(xref10.q)=0 v(xref10.qb)={vdd} v(xref11.q)=0 v(xref11.qb)={vdd}
 +   v(xref12.q)=0 v(xref12.qb)={vdd} v(xref13.q)=0 v(xref13.qb)={vdd} v(xref14.q)=0 v(xref14.qb)={vdd} v(xref15.q)=0 v(xref15.qb)={vdd}
-.save i(vddcb) i(vddconv) i(vddref) i(vrail) v(rail) v(xcb.bl) v(xconv.bl)
+* Sense amplifiers in reset
+.ic v(q_cb)={vdd} v(qb_cb)={vdd} v(xcb.xsense.xl)={vdd} v(xcb.xsense.xr)={vdd}
++   v(q_cv)={vdd} v(qb_cv)={vdd} v(xconv.xsense.xl)={vdd} v(xconv.xsense.xr)={vdd}
+.save i(vddcb) i(vddconv) i(vddref) i(vrail) v(rail) v(xcb.bl) v(xconv.bl) v(vdd)
 .tran 50p 200n
 
 .control
 run
 
 * Line leakage is the column's supply current less that of its cells alone.
+* A stopped transient or a failed measure leaves its vector undefined, and
+* an undefined vector makes the condition false, so every such case exits.
 meas tran cb_vdd    avg i(vddcb)   from=150n to=200n
 meas tran cb_rail   avg i(vrail)   from=150n to=200n
 meas tran conv_vdd  avg i(vddconv) from=150n to=200n
 meas tran cells_vdd avg i(vddref)  from=150n to=200n
 meas tran level_cb  find v(xcb.bl) at=200n
-let i_cb   = 1e9 * (cells_vdd - cb_vdd + cb_rail)
-let i_conv = 1e9 * (cells_vdd - conv_vdd)
-let ratio  = i_cb / i_conv
-echo "i_cb_na = $&i_cb"
-echo "i_conv_na = $&i_conv"
-echo "ratio = $&ratio"
-echo "line_level_v = $&level_cb"
+let supply = v(vdd)[0]
+if length(cb_vdd) = 1 & length(cb_rail) = 1 & length(conv_vdd) = 1 & length(cells_vdd) = 1 & length(level_cb) = 1 & level_cb > 0.2 & level_cb < supply
+  let i_cb   = 1e9 * (cells_vdd - cb_vdd + cb_rail)
+  let i_conv = 1e9 * (cells_vdd - conv_vdd)
+  let ratio  = i_cb / i_conv
+  echo "i_cb_na = $&i_cb"
+  echo "i_conv_na = $&i_conv"
+  echo "ratio = $&ratio"
+  echo "line_level_v = $&level_cb"
+else
+  echo "leak: no currents or no line level at 200 ns, no figures"
+  quit 1
+end
 .endc
 
 .end

@@ -53,7 +53,25 @@ Rq      qdrive   xcell.q   1e12
 Bqb     qbdrive  0         v = v(xcell.q) - v(diag)
 Rqb     qbdrive  xcell.qb  1e12
 
-.ic v(xcol.xc3.q)={vdd} v(xcol.xc3.qb)=0
+* ----------------------------------------------------------------------------
+* Initial state of every latch
+* ----------------------------------------------------------------------------
+* Word 3 stores 1 and the other fifteen store 0, so the read sees the
+* leakage of fifteen cells against it. A latch left without a state starts
+* at its balance point and flips by a volt in one step about 1 ns in, which
+* stopped ngspice in one mismatch run and made its data noise in all.
+.ic v(xcol.xc0.q)=0  v(xcol.xc0.qb)={vdd}  v(xcol.xc1.q)=0  v(xcol.xc1.qb)={vdd}
++   v(xcol.xc2.q)=0  v(xcol.xc2.qb)={vdd}  v(xcol.xc3.q)={vdd} v(xcol.xc3.qb)=0
++   v(xcol.xc4.q)=0  v(xcol.xc4.qb)={vdd}  v(xcol.xc5.q)=0  v(xcol.xc5.qb)={vdd}
++   v(xcol.xc6.q)=0  v(xcol.xc6.qb)={vdd}  v(xcol.xc7.q)=0  v(xcol.xc7.qb)={vdd}
++   v(xcol.xc8.q)=0  v(xcol.xc8.qb)={vdd}  v(xcol.xc9.q)=0  v(xcol.xc9.qb)={vdd}
++   v(xcol.xc10.q)=0 v(xcol.xc10.qb)={vdd} v(xcol.xc11.q)=0 v(xcol.xc11.qb)={vdd}
++   v(xcol.xc12.q)=0 v(xcol.xc12.qb)={vdd} v(xcol.xc13.q)=0 v(xcol.xc13.qb)={vdd}
++   v(xcol.xc14.q)=0 v(xcol.xc14.qb)={vdd} v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vdd}
+* Sense amplifier in reset, cell under test storing 1
+.ic v(q)={vdd} v(qb)={vdd} v(xcol.xsense.xl)={vdd} v(xcol.xsense.xr)={vdd}
++   v(xcell.q)={vdd} v(xcell.qb)=0
+
 .save v(rail) v(xcol.bl) v(xcol.blb) v(vdd) v(xcell.q) v(xcell.qb)
 .tran 50p 30.2n
 
@@ -61,74 +79,49 @@ Rqb     qbdrive  xcell.qb  1e12
 run
 
 * Precharge level at PRE_b release
-meas tran level_bl  find v(xcol.bl)  at=30n
-meas tran level_blb find v(xcol.blb) at=30n
-meas tran rail_level find v(rail)    at=30n
-let hold = max(rail_level, max(level_bl, level_blb))
-set hold = "$&hold"
+* A stopped transient or a failed measure leaves its vector undefined, and
+* an undefined vector makes the condition false, so every such case exits.
+meas tran level_bl   find v(xcol.bl)  at=30n
+meas tran level_blb  find v(xcol.blb) at=30n
+meas tran rail_level find v(rail)     at=30n
 let supply = v(vdd)[0]
-set supply = "$&supply"
-set rail = "$&rail_level"
+let hold = max(rail_level, max(level_bl, level_blb))
+if length(hold) = 1 & hold > 0.2 & hold < supply
+  set hold = "$&hold"
+  set supply = "$&supply"
+  set rail = "$&rail_level"
+else
+  echo "rsnm: no precharge level at 30 ns, no figures"
+  quit 1
+end
 
+* Half-cell curves, lines at the level and at VDD
+* The curves go to butterfly_CASE_HALF.dat, one line a step of diag with
+* diag, Q and QB, and benches/butterfly.tcl measures them.
+set wr_singlescale
+set wr_vecnames
 foreach case 1 2
   if $case = 1
+    set name = lowered
     alter vline dc = $hold
   else
+    set name = supply
     alter vline dc = $supply
   end
 
-  * curve of the right half: Q forced
+  * right half: Q forced
   alter rq = 1m
   alter rqb = 1e12
   dc vdiag -1.5 1.5 0.01
-  set right = $curplot
+  wrdata butterfly_{$name}_right.dat v(xcell.q) v(xcell.qb)
 
-  * curve of the left half: QB forced
+  * left half: QB forced
   alter rq = 1e12
   alter rqb = 1m
   dc vdiag -1.5 1.5 0.01
-
-  * RSNM is the side of the largest square in the smaller lobe. Along each
-  * diagonal the square's side equals the Q distance between the curves;
-  * its sign flips at each crossing, and the two lobes lie between the
-  * first and third crossings. Fewer than three crossings means the read
-  * is destructive and RSNM is taken as 0.
-  let gap = v(xcell.q) - {$right}.xcell.q
-  let points = length(gap)
-  let k = 1
-  let crossings = 0
-  let lobe = abs(gap[0])
-  let lobe1 = 0
-  let lobe2 = 0
-  while k < points
-    if gap[k] * gap[k - 1] < 0
-      let crossings = crossings + 1
-      if crossings = 2
-        let lobe1 = lobe
-      end
-      if crossings = 3
-        let lobe2 = lobe
-      end
-      let lobe = 0
-    end
-    if abs(gap[k]) > lobe
-      let lobe = abs(gap[k])
-    end
-    let k = k + 1
-  end
-  let rsnm = 0
-  if crossings >= 3
-    let rsnm = 1000 * min(lobe1, lobe2)
-  end
-  set rsnm_{$case} = "$&rsnm"
+  wrdata butterfly_{$name}_left.dat v(xcell.q) v(xcell.qb)
 end
 
-let lowered = $rsnm_1
-let conventional = $rsnm_2
-let gain = 100 * (lowered - conventional) / conventional
-echo "rsnm_mv = $&lowered"
-echo "rsnm_conv_mv = $&conventional"
-echo "gain_pct = $&gain"
 echo "line_level_v = $hold"
 echo "rail_v = $rail"
 .endc

@@ -7,8 +7,20 @@
 .include include/macro.spice
 .include ../build/stimulus/wake.spice
 
-* The clock stops in sleep. The first wake-up starts from the sleep
-* equilibrium of the operating point, the last one follows 1 us of sleep.
+* The clock stops in sleep, and the last wake-up follows 1 us of it. Only
+* leakage holds VDDP, RAIL and the floating lines in sleep, so their
+* equilibrium is ill-conditioned and the operating point found it only by
+* source stepping at ss_cold. The first wake-up starts instead with all of
+* them at 0 V, the deepest sleep state, which needs the most charge by E1.
+.ic v(xmem.vddp)=0 v(xmem.rail)=0
+.ic v(xmem.xcol0.bl)=0 v(xmem.xcol0.blb)=0 v(xmem.xcol1.bl)=0 v(xmem.xcol1.blb)=0
+.ic v(xmem.xcol2.bl)=0 v(xmem.xcol2.blb)=0 v(xmem.xcol3.bl)=0 v(xmem.xcol3.blb)=0
+.ic v(xmem.xcol4.bl)=0 v(xmem.xcol4.blb)=0 v(xmem.xcol5.bl)=0 v(xmem.xcol5.blb)=0
+.ic v(xmem.xcol6.bl)=0 v(xmem.xcol6.blb)=0 v(xmem.xcol7.bl)=0 v(xmem.xcol7.blb)=0
+.ic v(xmem.xcol8.bl)=0 v(xmem.xcol8.blb)=0 v(xmem.xcol9.bl)=0 v(xmem.xcol9.blb)=0
+.ic v(xmem.xcol10.bl)=0 v(xmem.xcol10.blb)=0 v(xmem.xcol11.bl)=0 v(xmem.xcol11.blb)=0
+.ic v(xmem.xcol12.bl)=0 v(xmem.xcol12.blb)=0 v(xmem.xcol13.bl)=0 v(xmem.xcol13.blb)=0
+.ic v(xmem.xcol14.bl)=0 v(xmem.xcol14.blb)=0 v(xmem.xcol15.bl)=0 v(xmem.xcol15.blb)=0
 
 * ============================================================================
 * Analysis
@@ -32,6 +44,8 @@
 .meas tran rail_long_e0_v  find v(xmem.rail) at={wake_long_sample+5n}
 .meas tran rail_long_e1_v  find v(xmem.rail) at={wake_long_accept}
 .meas tran vddp_long_e1_v  find v(xmem.vddp) at={wake_long_accept}
-.meas tran ibias_sleep_v   find v(ibias)     at={wake_long_sample}
+* The pin in sleep is read 0.7 ns before each release, while CLK is still high.
+.meas tran ibias_sleep_eq_v   find v(ibias)   at={wake_eq_release+4.5n}
+.meas tran ibias_sleep_long_v find v(ibias)   at={wake_long_release+4.5n}
 .meas tran ibias_peak_ua   max par('1e6*i(vibias)') from={wake_long_sample+5n} to={wake_long_accept}
 .end

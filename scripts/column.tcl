@@ -4,7 +4,7 @@
 #
 # tclsh scripts/column.tcl FOLDER   writes cb_column.spice and cb_column_conv.spice
 
-proc column {name title ports conditioning} {
+proc column {name title ports conditioning wires} {
     set lines {}
     lappend lines "* ============================================================================"
     lappend lines "* $name.spice  $title"
@@ -22,11 +22,13 @@ proc column {name title ports conditioning} {
     for {set row 0} {$row < 16} {incr row} {
         lappend lines [format "%-7s BL  BLB  %-5s VDD  VSS  cb_bitcell" XC$row WL$row]
     }
-    lappend lines ""
-    lappend lines "* Bit-line wire, 0.6 fF a cell pitch"
-    for {set row 0} {$row < 16} {incr row} {
-        lappend lines [format "%-8s BL   VSS  cparasitic  C=0.6f" XWBL$row]
-        lappend lines [format "%-8s BLB  VSS  cparasitic  C=0.6f" XWBLB$row]
+    if {$wires} {
+        lappend lines ""
+        lappend lines "* Bit-line wire, 0.6 fF a cell pitch"
+        for {set row 0} {$row < 16} {incr row} {
+            lappend lines [format "%-8s BL   VSS  cparasitic  C=0.6f" XWBL$row]
+            lappend lines [format "%-8s BLB  VSS  cparasitic  C=0.6f" XWBLB$row]
+        }
     }
     lappend lines ""
     lappend lines "* Write driver and sense amplifier"
@@ -42,13 +44,16 @@ if {[llength $argv] != 1} {
     exit 2
 }
 set folder [lindex $argv 0]
+
+# The drawn column takes its bit-line wiring from extraction, so only the
+# conventional column, which stays a schematic, carries estimated loads.
 set files [dict create \
     cb_column [column cb_column "column of 16 cells with rail precharge" \
         "RAIL PRE PRE_b PEN_b DIN WEN SAE Q QB VDD VDDP VSS" \
-        "XCOND   BL  BLB  RAIL  PRE  PRE_b  PEN_b  VDD  VSS  cb_cond"] \
+        "XCOND   BL  BLB  RAIL  PRE  PRE_b  PEN_b  VDD  VSS  cb_cond" 0] \
     cb_column_conv [column cb_column_conv "column of 16 cells with precharge to VDD" \
         "PRE_b DIN WEN SAE Q QB VDD VDDP VSS" \
-        "XCOND   BL  BLB  PRE_b  VDD  cb_cond_conv"]]
+        "XCOND   BL  BLB  PRE_b  VDD  cb_cond_conv" 1]]
 dict for {name text} $files {
     set handle [open [file join $folder $name.spice] w]
     puts -nonewline $handle $text

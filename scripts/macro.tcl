@@ -30,9 +30,17 @@ lappend lines ""
 lappend lines ".subckt cbsram16x16 $ports"
 lappend lines ""
 
+# The pin sees one buffer, and the 46 flop clocks hang on a net driven from
+# the macro's own VDD, so their power is counted in I(VDD). buf_4 drives
+# their 90 fF with a sharp edge, which keeps the input register's hold at
+# ss_cold; a slow clock edge once lost it.
+lappend lines "* Clock buffer, always on"
+lappend lines "xdclk   clock  CLK      VDD  VSS sg13g2_buf_4"
+lappend lines ""
+
 lappend lines "* Control logic, always on, and the input register on VDDP"
-lappend lines "xlogic  CLK CE WE SLEEP DWL pre_l pre_b_l pen_b_l WLE SAE_EN wen_l BOOST slp_l READY CLEAR LOAD VDD VSS cb_logic"
-lappend lines "xinreg  CLK CLEAR LOAD [sequence A 4] [sequence DIN $width] [sequence AQ 4] [sequence DINQ $width] VDDP VSS cb_inreg"
+lappend lines "xlogic  clock CE WE SLEEP DWL pre_l pre_b_l pen_b_l WLE SAE_EN wen_l BOOST slp_l READY CLEAR LOAD VDD VSS cb_logic"
+lappend lines "xinreg  clock CLEAR LOAD [sequence A 4] [sequence DIN $width] [sequence AQ 4] [sequence DINQ $width] VDDP VSS cb_inreg"
 lappend lines ""
 
 # The conditioning and sleep lines run across all sixteen columns. PRE_b and
@@ -53,6 +61,22 @@ lappend lines "xheader VDD VDDP SLP cb_header"
 lappend lines "xrail   RAIL IBIAS SLP BOOST VDDP VDD VSS cb_railgen"
 lappend lines "xchain  WLE SAE_EN SAE VDDP VSS cb_sachain"
 lappend lines "xdec    [sequence AQ 4] WLE SLP $wordlines DWL VDDP VDD VSS cb_decoder"
+lappend lines ""
+
+# Estimated wire loads of the global nets until the periphery is drawn. A
+# line across the sixteen columns takes the wordline's 0.5 fF a pitch; SLP
+# also runs down the decoder and along the output latches. DINQ runs half the
+# width on average, AQ only to the predecoders, and the clock across the logic.
+set loads {
+    SAE    8f    PRE    8f    PRE_b  8f    PEN_b  8f
+    WEN    8f    RAIL   8f    SLP    16f   clock  10f
+}
+foreach bit {0 1 2 3} { lappend loads AQ$bit 2f }
+for {set bit 0} {$bit < $width} {incr bit} { lappend loads DINQ$bit 4f }
+lappend lines "* Estimated wire loads"
+foreach {net value} $loads {
+    lappend lines [format "xw%-7s %-7s VSS cparasitic c=%s" [string tolower $net] $net $value]
+}
 lappend lines ""
 
 lappend lines "* Columns and output latches"

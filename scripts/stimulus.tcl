@@ -299,13 +299,15 @@ proc stimulus::emit {output source} {
     lappend lines ""
 
     # Stored data
+    # The columns are the flat extraction of the drawn column, whose cell
+    # nodes are named XC<row>_Q and XC<row>_QB.
     lappend lines "* Stored data"
     set row 0
     foreach word [initial_memory] {
         if {$word ne {}} {
             for {set bit 0} {$bit < $width} {incr bit} {
                 set one [expr {($word >> $bit) & 1}]
-                lappend lines [format ".ic v(xmem.xcol%d.xc%d.q)=%s v(xmem.xcol%d.xc%d.qb)=%s" \
+                lappend lines [format ".ic v(xmem.xcol%d.xc%d_q)=%s v(xmem.xcol%d.xc%d_qb)=%s" \
                     $bit $row [expr {$one ? {{vdd}} : 0}] $bit $row [expr {$one ? 0 : {{vdd}}}]]
             }
         }

@@ -33,9 +33,43 @@ XWL13  P1  Q3  WLED  SLP  WL13  VDDP  VDD  VSS  cb_wldrv
 XWL14  P2  Q3  WLED  SLP  WL14  VDDP  VDD  VSS  cb_wldrv
 XWL15  P3  Q3  WLED  SLP  WL15  VDDP  VDD  VSS  cb_wldrv
 
-* Dummy wordline, 16 dummy cells of two AX gates each
-XDWL   VDDP  VDDP  WLED  SLP  DWL           VDDP     VDD      VSS   cb_wldrv
-XMDUM  DWL   VSS   VSS   VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=32
+* Dummy wordline
+* DWL carries the gates of sixteen cells' access devices, as a wordline does.
+* Their channels sit on VSS, so each gate inverts as the one on a 0 node does;
+* a dummy cell with lines would draw read current on every access.
+XDWL   VDDP  VDDP  WLED  SLP  DWL  VDDP  VDD  VSS  cb_wldrv
+XDAX0L  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX0R  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX1L  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX1R  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX2L  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX2R  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX3L  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX3R  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX4L  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX4R  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX5L  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX5R  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX6L  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX6R  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX7L  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX7R  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX8L  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX8R  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX9L  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX9R  VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX10L VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX10R VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX11L VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX11R VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX12L VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX12R VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX13L VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX13R VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX14L VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX14R VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX15L VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
+XDAX15R VSS  DWL  VSS  VSS  sg13_lv_nmos  w=0.20u  l=0.13u  ng=1  m=1
 
 * Wordline wire, 0.5 fF a pitch
 XCW0   WL0   VSS  cparasitic  c=8f

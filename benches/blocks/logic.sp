@@ -144,7 +144,8 @@ foreach figure clk_wle clk_wen clk_preb clk_penb clk_pre clk_aq clk_wl fall_wle 
   end
 end
 
-* Registered word: 0xA5A5 after the write edge, 0x5A5A after the read edge
+* Registered word: 0xA5A5 after the write edge, and still 0xA5A5 after the
+* read edge, since the data register loads only for an accepted write
 let first = 0
 let second = 0
 let weight = 1
@@ -165,7 +166,7 @@ foreach bit 0 1 2 3
   let address = address + weight * (level gt $&half)
   let weight = weight * 2
 end
-let word_errors = (first ne 42405) + (second ne 23130) + (address ne 5)
+let word_errors = (first ne 42405) + (second ne 42405) + (address ne 5)
 
 let clk_wle_ps = clk_wle * 1e12
 let clk_wen_ps = clk_wen * 1e12
