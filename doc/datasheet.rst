@@ -18,9 +18,13 @@ by an inverter chain reads the split, and an always-on latch holds DOUT. In
 sleep a PMOS header removes the periphery supply VDDP while the array stays
 on VDD with its bit lines floating.
 
-All figures in this datasheet are schematic figures, taken with estimated
-wire loads of 0.6 fF of bit line and 0.5 fF of wordline per cell pitch. No
-block is drawn yet.
+The column is drawn (section 5). Every macro figure in this datasheet is
+taken with the flat capacitance extraction of that column and with every
+other block as a schematic with estimated wire loads of 0.5 fF of wordline
+or control line per cell pitch. The RSNM bench draws the butterfly of a
+schematic cell at the level of the extracted column, and the leakage ratio
+sets the extracted column against the conventional column, which stays a
+schematic with estimated wire loads.
 
 2. Pins
 =======
@@ -63,7 +67,7 @@ bench moves every input. The setup time is not characterised yet.
      - High when an access can be accepted at the next rising edge.
    * - IBIAS
      - in
-     - Bias current from the host, 5 uA nominal. The host may turn it off in sleep.
+     - Bias current from the host, 5 uA nominal. The host must turn it off in sleep: left on, it adds about 5.1 uA to the sleep current.
    * - VDD, VSS
      - supply
      - Supply and ground.
@@ -102,8 +106,9 @@ access is accepted at the next rising edge.
 4. Characteristics
 ==================
 
-The table gives the figures of the main benches. They come from the whole CI run of 24
-December 2026 on commit 5d676df, on the schematic with estimated wire loads.
+The table gives the figures of the main benches. They come from the whole
+CI run of commit d9313df named in the README, with the drawn column
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -114,33 +119,60 @@ December 2026 on commit 5d676df, on the schematic with estimated wire loads.
      - Figure (range over the corners)
    * - Read access, clock to DOUT
      - five corners
-     - 1.63 (ff_hot) to 3.34 (ss_cold) ns
+     - 1.79 (ff_hot) to 3.67 (ss_cold) ns
+   * - Wordline low to precharge on
+     - five corners
+     - 0.227 (ff_hot) to 0.535 (ss_cold) ns
    * - Wake-up, SLEEP release to first valid DOUT
-     - four corners, ss_cold open
-     - 16.5 (ff_hot) to 17.8 (fs_hot) ns
+     - five corners
+     - 16.6 (ff_hot) to 18.5 (ss_cold) ns
    * - Sleep current into VDD and IBIAS
-     - ff_hot
-     - 487 (ff_hot) nA
+     - ff_hot, inputs high, IBIAS off
+     - 515.1 nA (limit 500 nA, not met)
+   * - Sleep current with IBIAS left on
+     - ff_hot, inputs high
+     - 5585 nA
    * - Supply current, continuous reads
      - tt, 100 MHz
-     - 245 (tt) uA
-   * - Read static noise margin
-     - five corners
-     - 209 (fs_hot) to 271 (sf_cold) mV
+     - 272.0 uA
+   * - Read static noise margin, mismatch mean
+     - five corners, 30 samples
+     - 192.5 (fs_hot) to 253.5 mV
    * - RSNM gain over a column precharged to VDD
      - five corners
-     - 6.38 (sf_cold) to 10.8 (ff_hot) %
+     - 6.38 (sf_cold) to 10.77 (ff_hot) %
    * - Pair trip time over release-to-wordline delay
      - five corners
-     - 605 (ff_hot) to 995 (tt)
+     - 295 (ss_cold) to 1397 (ff_hot)
    * - Idle line leakage over a column precharged to VDD
      - ff_hot
-     - 0.781 (ff_hot)
-   * - RAIL one period after wake-up
-     - four corners, ss_cold open
-     - 0.545 (fs_hot) to 0.869 (ff_hot) V
+     - 0.738
+   * - RAIL one period after wake-up from 0 V
+     - five corners
+     - 0.483 (ss_cold) to 0.868 (ff_hot) V
 
-5. Open items
+The pair trip figure is a lower bound. Where the split never reaches 100 mV,
+the bench's window ramp ends the measure at 290 ns.
+
+The block benches were also run at the crossings that the ranges allow,
+slow and cold, fast and hot at 1.08 V, and each process corner with the
+opposite passives. No block stops working there. The crossings document
+gives the table.
+
+5. Layout
+=========
+
+The column of sixteen cells, bit-line conditioning, sense amplifier and
+write driver is drawn by one Magic script from plain paint. It measures
+5.6 by 70.3 um (393.6 um2) and carries 55.3 fF of wiring capacitance, 8.5 fF
+of it on BL and 9.0 fF on BLB. The PDK's KLayout rule deck finds no error,
+LVS matches 122 devices and 28 ports, and the project's own check of LU.b and
+the wide-metal spacing finds no violation.
+
+.. image:: plots/cb_column.png
+   :width: 60
+
+6. Open items
 =============
 
 The rows not met and the parts not yet built are listed in signoff/pending,

@@ -8,8 +8,9 @@ cbsram16x16 design review of the plan
 The plan was read against the specification before any circuit existed.
 Each finding below is a case that fails in the plan as first written, at its
 worst corner. The fix is the one built, the covering bench names the figure
-that shows the case, and the last column gives that figure now. Figures are
-schematic figures from the whole CI run named in the README.
+that shows the case, and the last column gives that figure now. Figures come
+from the CI run named in the README, with the drawn column extracted
+and the other blocks as schematics.
 
 2. Findings
 ===========
@@ -48,9 +49,10 @@ that covers it.
        through the low phase after release.
      - wake.rail_eq_e0_v, rail_eq_e1_v, rail_long_e0_v, rail_long_e1_v;
        power.boost_active_v
-     - wake.rail_eq_e0_v 0.0258 (fs_hot) to 0.217 (sf_cold), rail_eq_e1_v
-       0.545 (fs_hot) to 0.869 (ff_hot), ss_cold stopped; power.boost_active_v 0.000634
-       (tt)
+     - wake.rail_eq_e0_v 0 at every corner, since the first wake-up now
+       starts from RAIL at 0 V; rail_eq_e1_v 0.483 (ss_cold) to 0.868
+       (ff_hot); rail_long_e0_v 0.559 (ss_cold) to 0.881 (ff_hot);
+       power.boost_active_v 0.0005 (tt)
    * - R3
      - At ss_cold VDD is below 2 |Vtp|, so PMOS switches alone cannot pass
        RAIL and the old split survives precharge. Precharge also overlapped
@@ -60,8 +62,8 @@ that covers it.
        only after the dummy wordline DWL is low.
      - access.release_bl_v, access.release_blb_v and access.bit_errors
        (word 0 then word 15 of opposite data), every corner
-     - access.release_bl_v 0.543 (ss_cold) to 0.869 (ff_hot),
-       release_blb_v 0.546 (ss_cold) to 0.869 (ff_hot); access.bit_errors
+     - access.release_bl_v 0.545 (ss_cold) to 0.883 (ff_hot),
+       release_blb_v 0.546 (ss_cold) to 0.884 (ff_hot); access.bit_errors
        0 at all 5 corners
    * - R4
      - The pair's own Vt offset, amplified between release and wordline
@@ -71,8 +73,8 @@ that covers it.
        The split budget carries the offset term.
      - access.split_wl_mv under 16 mismatch samples (row read_mismatch);
        pairleak.trip_ratio_offset for a three-sigma pair
-     - access.split_wl_mv -5.26 to 16.46 mV over the mismatch runs;
-       pairleak.trip_ratio_offset 18.7 (ss_cold) to 62.2 (ff_hot)
+     - access.split_wl_mv -6.12 to 16.67 mV over the mismatch runs;
+       pairleak.trip_ratio_offset 27.4 (ss_cold) to 96.5 (ff_hot)
    * - R5
      - At ff_hot RAIL sits so high that lowering the lines gains almost no
        RSNM, below the 10 % row.
@@ -91,7 +93,7 @@ that covers it.
        100 ohm.
      - rsnm.line_level_v against access.release_bl_v
      - rsnm.line_level_v 0.556 (ss_cold) to 0.887 (ff_hot) against
-       access.release_bl_v 0.543 (ss_cold) to 0.869 (ff_hot)
+       access.release_bl_v 0.550 (ss_cold) to 0.877 (ff_hot), nominal
    * - R7
      - Decap fill of the stock flow adds gate leakage to the always-on
        logic in sleep and breaks the kit's DRC.
@@ -100,7 +102,7 @@ that covers it.
        netlist of the logic.
      - sleep.i_sleep_na at ff_hot with the synthesised netlist; the flow's
        own rows are not built yet
-     - sleep.i_sleep_na 487 (ff_hot)
+     - sleep.i_sleep_na 515.1 (ff_hot, worst input state), not met
    * - R8
      - DOUT driven from VDDP sags through mid-rail in sleep and loses a
        word read just before SLEEP.
@@ -110,24 +112,24 @@ that covers it.
      - sleep.dout0_v, dout1_v and i_load_na; wake.bit_errors includes a
        check of DOUT after 1 us of sleep entered right after a read
      - sleep.dout0_v 1.09e-06 (ff_hot), dout1_v 1.32 (ff_hot), i_load_na
-       57.1 (ff_hot); wake.bit_errors 0 at four corners, ss_cold stopped
+       57.1 (ff_hot); wake.bit_errors 0 at all 5 corners
    * - R9
      - An open IBIAS pin winds up in sleep and pulls RAIL down at wake-up.
      - moderate
      - The IBIAS diode stays on its pin. Every bench models the host
        reference as a PMOS mirror from VDD switched by SLEEP.
-     - sleep.ibias_v and i_ibias_na; wake.ibias_sleep_v and ibias_peak_ua
+     - sleep.ibias_v and i_ibias_na; wake.ibias_sleep_eq_v and ibias_peak_ua
      - sleep.ibias_v 0.00706 (ff_hot), i_ibias_na 0.175 (ff_hot);
-       wake.ibias_sleep_v 0.394 (ff_hot) to 0.519 (sf_cold),
-       ibias_peak_ua 5.29 (fs_hot) to 5.94 (ff_hot)
+       wake.ibias_sleep_eq_v 0.0023 (fs_hot) to 0.158 (ss_cold),
+       ibias_peak_ua 5.06 (ss_cold) to 5.80 (ff_hot)
    * - R10
      - The planned decks cost three to five CPU hours.
      - serious
      - Data by .ic where no write is asked for, the clock stopped in sleep,
        access in four cycles, faults on short decks.
      - seconds per simulated cycle and the whole CI time in the README
-     - 19.7 s a cycle (march) and 18.5 s a cycle (access) at tt; the
-       whole CI took 69 min, against the 30 min aimed at
+     - 47 to 49 min a march run and 62 to 81 s an access run; the
+       whole CI run took 67 min, against the 30 min aimed at
 
 3. Second reading
 =================
@@ -153,8 +155,7 @@ the march. Each is entered here with its fix.
        through the low phase, and the first access is accepted at the next
        rising edge.
      - wake.wake_ns, with every release 0.2 ns after a falling edge
-     - wake.wake_ns 16.5 (ff_hot) to 17.8 (fs_hot), ss_cold
-       stopped
+     - wake.wake_ns 16.6 (ff_hot) to 18.5 (ss_cold)
    * - S2
      - SLEEP rising just after an accepted edge aborts the read or cuts the
        write short.
@@ -163,13 +164,13 @@ the march. Each is entered here with its fix.
        accepted access always finishes its high phase.
      - wake.bit_errors: a write and a read each followed by SLEEP rising
        at the hold limit
-     - wake.bit_errors 0 at four corners, ss_cold stopped
+     - wake.bit_errors 0 at all 5 corners
    * - S3
      - A decoder that maps two addresses to one word passes checkerboard
        and the restoring march element.
      - serious
-     - The march ends with an element that reads each word before writing
-       it and restores nothing.
+     - After the inverse checkerboard, an element reads each word before
+       writing it and restores nothing.
      - march.bit_errors (rows write_read_tt and write_read)
      - march.bit_errors 0 at all 5 corners
    * - S4
@@ -207,8 +208,8 @@ against the specification in the same way as the findings above.
        access after wake-up loads it at the edge that accepts the access,
        before any wordline or write driver opens.
      - sleep.i_sleep_na at ff_hot; wake.bit_errors and wake.wake_ns
-     - sleep.i_sleep_na 487 (ff_hot); wake.wake_ns 16.5 (ff_hot) to 17.8
-       (fs_hot), ss_cold stopped
+     - sleep.i_sleep_na 515.1 (ff_hot), not met; wake.wake_ns 16.6
+       (ff_hot) to 18.5 (ss_cold)
    * - C2
      - PU devices at L = 0.13 um leaked most of the 1.55 nA a cell at
        ff_hot.
@@ -216,7 +217,7 @@ against the specification in the same way as the findings above.
      - PU at 0.60/0.20 um, which leaks 0.73 nA a cell and keeps the RSNM
        gain.
      - sleep.i_sleep_na; rsnm.gain_pct at every corner
-     - sleep.i_sleep_na 487 (ff_hot); rsnm.gain_pct 6.38 (sf_cold) to
+     - sleep.i_sleep_na 515.1 (ff_hot), not met; rsnm.gain_pct 6.38 (sf_cold) to
        10.8 (ff_hot)
    * - C3
      - Continuous reads drew 333.6 uA at tt against 300 uA, with the data
@@ -227,3 +228,97 @@ against the specification in the same way as the findings above.
        and was taken out again (sections 5.7 and 4.2).
      - power.i_vdd_ua at tt (row read_current)
      - power.i_vdd_ua 245 (tt)
+
+5. Review of the first circuit
+==============================
+
+The first circuit was read as built, with short runs at one corner, and the
+stops of ngspice were traced. The findings and their cover are below. The
+last column comes from the CI run named in the README, with the drawn
+column extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 22 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - F1
+     - When the level transient of the RSNM bench stopped, its measures
+       failed and it printed RSNM with the lines at VDD as if measured at
+       the precharge level. The leak bench had the same pattern.
+     - serious
+     - Both decks check their vectors and the level's range and exit
+       non-zero otherwise. The butterfly is measured by a script with its
+       own tests.
+     - tests/butterfly.test; rsnm at every corner and sample
+     - 25 of 25 tests pass; all 155 RSNM runs give figures
+   * - F2
+     - Sleep current was judged in one input state with 13 nA to spare, and
+       a host that leaves IBIAS on adds about 5 uA.
+     - serious
+     - The bench holds the worst input state (inputs high, DOUT 0xFFFF) and
+       prints the current with the reference left on. The datasheet states
+       that the host must turn IBIAS off in sleep.
+     - sleep.i_sleep_na and i_ibias_on_na at ff_hot
+     - 515.1 nA, not met (design failures, section 11); 5585 nA with the
+       reference on
+   * - F3
+     - The access run at ff_hot, sample 1, stopped on the timed read in
+       every whole run, maybe on a metastable amplifier or latch.
+     - serious
+     - Rerun alone with a tighter tolerance: the split at SAE was over
+       1.1 V in every column and every latch resolved within 0.1 ns, so it
+       was a simulator stop. Every latch now starts defined.
+     - read_mismatch, 80 runs
+     - 0 bit errors in all 80 runs, none stopped
+   * - F4
+     - The dummy wordline carried drains with grounded gates, lighter than
+       a wordline, so it fell early and precharge lost margin.
+     - serious
+     - DWL carries 32 access-device gates.
+     - access.precharge_margin_ns, wordline low to PRE_b low, every corner
+     - 0.227 (ff_hot) to 0.535 (ss_cold) ns
+   * - F5
+     - The IBIAS pin in sleep was read 4.8 ns after release.
+     - moderate
+     - The pin is read 0.7 ns before each release.
+     - wake.ibias_sleep_eq_v and ibias_sleep_long_v, every corner
+     - 0.0023 (fs_hot) to 0.158 (ss_cold) V
+   * - F6
+     - No write was checked under mismatch.
+     - serious
+     - A column deck writes a 0 and a 1 against fifteen cells of opposite
+       data and reads them back, as a row of the project.
+     - write_mismatch, 16 samples at every corner
+     - 0 bit errors in all 80 runs
+   * - F7
+     - No wire load on the global control nets, and the flop clocks hung on
+       the bench's own supply.
+     - serious
+     - Estimated wire loads on SAE, PRE, PRE_b, PEN_b, WEN, RAIL, SLP,
+       DINQ, AQ and the clock. A clock buffer on VDD inside the macro.
+     - power.i_vdd_ua at tt; access at every corner
+     - 272.0 uA at tt, against 244.7 uA before
+   * - F8
+     - The march read 0 against fifteen ones but never 1 against fifteen
+       zeros.
+     - moderate
+     - A last element reads 0x5555 against fifteen words of 0xAAAA on every
+       row, so even columns read 1 against zeros and odd columns 0 against
+       ones. The element that finds aliased addresses stays.
+     - write_read
+     - 0 bit errors at all 5 corners
+   * - F9
+     - Decks left latches without a state at their balance point, which
+       stopped ngspice and set their data by numerical noise.
+     - serious
+     - Every cell, amplifier and DOUT latch of every deck starts defined.
+       The wake bench starts its floating nodes at 0 V, since their
+       equilibrium needed source stepping at ss_cold.
+     - rsnm, access, march and wake at every corner and sample
+     - no run stopped in the CI run

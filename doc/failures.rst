@@ -306,3 +306,122 @@ default tolerances. These rows stay open on the pending list. The stops
 follow no single node, setting or bench, and a fix must be shown on all the
 runs that stopped in the four whole runs before it replaces the present
 settings.
+
+8.5 Latches without a start
+---------------------------
+
+The stops of section 8.4 had one cause in common. A deck that starts from an
+operating point or from uic leaves every latch without an initial state at
+its balance point, with both nodes near mid-rail under an operating point and
+both at 0 V under uic. With long steps the latch is held there and then flips
+by a volt in one step, and ngspice stops at a node that is only a victim.
+
+The RSNM run at ff_hot, sample 11, stopped 1.114 ns in at the host's buffer
+node, because the fifteen cells that the bench did not set sat at their
+balance point. Their data was set by numerical noise in every run, not only
+in that one. The access run at ff_hot, sample 1, was rerun alone on the
+netlist of that whole CI run with a relative tolerance of 1e-4, which ran
+through. SAE rose at 26.33 ns with a split of 1.14 to 1.16 V in all sixteen
+columns, and every amplifier and DOUT latch resolved within 0.1 ns, so the
+stop at 26.23 ns was the simulator's and no metastable amplifier or latch.
+The DOUT latches of the access, march, power and pair-leak programs had no
+start then.
+
+Every latch of every deck now has a defined start: all cells, the DOUT
+latches and the amplifiers in reset. The options are unchanged. With the
+latches set, all 150 RSNM samples ran at the five corners, and the access
+run at ff_hot, sample 1, ran to its end.
+
+8.6 Operating point of the wake bench at ss_cold
+------------------------------------------------
+
+Only leakage holds VDDP, RAIL and the floating bit lines in sleep. At ss_cold
+that leakage is so small that the operating point of the wake bench failed
+direct iteration and both kinds of gmin stepping, and was found only by
+source stepping, in 125 to 237 s. It put VDDP at 0.13 V, RAIL at 0.26 V and
+the two lines of one column 0.2 V apart, which says more about the solver
+than about the circuit. A `.nodeset` of all three did not change the path.
+The bench now starts these nodes at 0 V by `.ic`, the deepest sleep state,
+which asks the most charge of the boost by E1. The operating point then
+converges by dynamic gmin stepping in 50 s. The first wake-up from that state
+gave 18.4 ns at ss_cold, 17.6 ns at sf_cold and 17.1 ns at tt, against
+18.2 ns at ss_cold from the old start (schematic column, a shortened deck of
+the first wake-up).
+
+8.7 Cell nodes of the extracted column
+--------------------------------------
+
+The first access run on the extracted column stopped with an `.ic` syntax
+error. The extraction is flat, so a cell node is XC3_Q inside the column
+and no longer XC3.Q. The stimulus generator now writes the extracted names.
+Decks that place a column themselves keep the schematic names, which
+signoff maps.
+
+9. Dummy wordline
+=================
+
+The dummy wordline DWL was loaded by 32 drains with grounded gates, 20 to
+30 % lighter than a wordline, so it fell early and ate the margin that keeps
+precharge off until the wordline is low. It now carries 32 access-device
+gates whose channels sit on VSS, as on a node storing 0. Sixteen real cells
+would draw read current through their lines on every access.
+
+10. Column layout
+=================
+
+10.1 Magic's device generators
+------------------------------
+
+The kit's Magic generator for ``sg13_lv_nmos`` at W = 0.20 um, with its
+default vias, gave Metal2 spacing, Metal1 and Metal2 area and Via1 spacing
+errors. Every device of the column is drawn in plain paint instead, with
+0.30 um contact landings under channels narrower than 0.30 um.
+
+10.2 First rule check
+---------------------
+
+The first run of Magic's rules gave 81 errors: Metal2 at 0.20 um against
+0.21 um between the amplifier's XL and XR lines and the latch's Q and QB
+lines, Metal1 minimum area on the wordline pads and the write driver's
+inner contacts, Metal2 minimum area at the SAE via stacks, and poly spacing
+between the gate contact of MC1 and the gate end of MEN. The latch NMOS moved
+0.07 um inward, the pads grew and MEN moved up 0.2 um.
+
+10.3 SAE shorted to BL
+----------------------
+
+LVS merged SAE with BL. The poly contact pad of the amplifier's BL input
+touched the gate end of the tail device, and shapes on one layer merge, so
+no spacing rule saw it. The stack below the tail moved down 0.30 um, which
+leaves a gap of 0.19 um.
+
+10.4 Cell name of the GDS
+-------------------------
+
+``signoff extract`` found no cell cb_column in the GDS, because saving the
+.mag under its path renames the cell. The script writes the GDS first.
+
+11. Sleep current in the worst state
+====================================
+
+The sleep bench held every input low, in one DOUT state. With the inputs
+high the macro draws 18.5 nA more, while the DOUT word moves the figure by
+less than 0.2 nA (schematic column, ff_hot). The bench now holds A, DIN, CE
+and WE high with DOUT at 0xFFFF, and the clock low. With the extracted column
+and the clock buffer inside the macro, sleep.i_sleep_na is 515.1 nA at
+ff_hot against 500 nA, so the row sleep_current is not met. With the inputs
+high the current still rises by 1.3 % between the two windows of the bench,
+so the settled figure is somewhat higher.
+
+An ammeter in each block's supply gave, in the worst state with the extracted
+column and a header of 140/0.30 um, 168.8 nA in the always-on logic, 215.4 nA
+in the columns, 50.9 nA in the header, 33.9 nA in the DOUT latches, 12.8 nA in
+the clock buffer, 9.9 nA in the SLP driver, 8.7 nA in the PRE_b and PEN_b
+drivers and 1.4 nA in the rail generator, 502.3 nA in all. That header cut its
+own leakage from 0.57 to 0.30 nA a micrometre, but it doubles the gate load
+of the SLP driver and was not run through the wake bench, so it is not built.
+The periphery outside the logic and the columns holds only about 116 nA, so
+400 nA needs the always-on logic changed. Its cells use PMOS at L = 0.13 um,
+which leak about 2.5 nA a micrometre at ff_hot against 0.57 nA at
+L = 0.20 um. MEN at L = 0.20 um saved 9 nA on the schematic column and must be
+drawn before it counts.

@@ -34,60 +34,83 @@ and Sheikholeslami, sections II and III).
 ## Results
 
 The table gives the worst figure of each row of the specification from the
-whole CI run of 24 December 2026 on a clean clone of commit 5d676df. That
-run ended SIGNOFF FAIL: ngspice stopped one RSNM mismatch run, one access
-mismatch run and the wake bench at ss_cold, so those rows have no figure and
-stand open in `signoff/pending` (design failures, section 8.4). Every
-figure is a schematic figure: no block is drawn yet, and estimated wire loads
-stand in for the layout.
+whole CI run of commit d9313df on a clean clone, 24 December 2026, which
+ended SIGNOFF OPEN on both configurations. The column of every macro bench is
+the flat extraction of the drawn `cb_column` (capacitance only), and every
+other block is a schematic with estimated wire loads, so signoff marks the
+rows "on the schematic".
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| `write_read_tt` | at most 0 bits | 0 bits | tt | met on the schematic |
-| `write_read` | at most 0 bits | 0 bits | tt | met on the schematic |
-| `read_mismatch` | at most 0 bits | none | - | not measured |
-| `read_access` | at most 5 ns | 3.339 ns | ss_cold | met on the schematic |
-| `rsnm_mean` | at least 60 mV | none | - | not measured |
-| `rsnm_sigma` | at most 150 mV | none | - | not measured |
-| `read_margin_gain` | at least 10 % | 6.3779 % | sf_cold | missed on the schematic |
-| `wake_time` | at most 20 ns | none | - | not measured |
-| `sleep_retention` | at most 0 bits | none | - | not measured |
-| `sleep_current` | at most 500 nA | 486.78 nA | ff_hot | met on the schematic |
-| `read_current` | at most 300 uA | 244.66 uA | tt | met on the schematic |
-| `pair_leak` | at least 1 x | 604.59 x | ff_hot | met on the schematic |
-| `model_agreement` | at most 15 % | none | - | not measured |
-| `logic_bench` | at most 0 errors | none | - | not measured |
-| `logic_reset` | at most 0 outputs | none | - | not measured |
-| `flow_violations` | at most 0 violations | none | - | not measured |
-| `flow_slack_slow` | at least 0 ns | none | - | not measured |
-| `flow_slack_fast` | at least 0 ns | none | - | not measured |
-| `read_access_3ns` | at most 3 ns | 3.339 ns | ss_cold | missed on the schematic (stretch) |
-| `idle_leak_ratio` | at most 0.5 x | 0.78147 x | ff_hot | missed on the schematic (stretch) |
+| `write_read_tt` | at most 0 bits | 0 bits | tt | met, extracted column |
+| `write_read` | at most 0 bits | 0 bits | all five corners | met, extracted column |
+| `read_mismatch` | at most 0 bits | 0 bits | 80 samples | met, extracted column |
+| `read_access` | at most 5 ns | 3.673 ns | ss_cold | met, extracted column |
+| `rsnm_mean` | at least 60 mV | 192.5 mV | fs_hot | met, schematic |
+| `rsnm_sigma` | at most 150 mV | 14.27 mV | ff_hot | met, schematic |
+| goal: mean less 4 sigma | at least 60 mV | 135.4 mV | all corners | met, schematic |
+| `read_margin_gain` | at least 10 % | 6.38 % | sf_cold | out of reach, three recorded attempts |
+| `wake_time` | at most 20 ns | 18.48 ns | ss_cold | met, extracted column |
+| `sleep_retention` | at most 0 bits | 0 bits | all five corners | met, extracted column |
+| `sleep_current` | at most 500 nA | 515.1 nA | ff_hot, inputs high | missed, extracted column |
+| `read_current` | at most 300 uA | 272.0 uA | tt | met, extracted column |
+| `pair_leak` | at least 1 x | 295.4 x | ss_cold | met, extracted column |
+| `write_mismatch` (project row) | at most 0 bits | 0 bits | 80 samples | met, extracted column |
+| `column_read` (drawn column) | at most 0 bits | 0 bits | all five corners | met, extracted column; open, see below |
+| `model_agreement` | at most 15 % | none | - | not built |
+| `logic_bench` | at most 0 errors | none | - | not built |
+| `logic_reset` | at most 0 outputs | none | - | not built |
+| `flow_violations` | at most 0 violations | none | - | not built |
+| `flow_slack_slow` | at least 0 ns | none | - | not built |
+| `flow_slack_fast` | at least 0 ns | none | - | not built |
+| `read_access_3ns` | at most 3 ns | 3.673 ns | ss_cold | missed (stretch) |
+| `idle_leak_ratio` | at most 0.5 x | 0.738 x | ff_hot | missed (stretch) |
 
-Rows that are not met, and the parts of the specification not built yet
-(the model, the logic's own bench and flow, the column layout and the
-planted faults), stand in `signoff/pending`, which CI prints with each run.
+The RSNM bench takes its line level from the extracted column and draws the
+butterfly of a schematic cell. The leak bench compares the extracted column
+with the conventional column, which stays a schematic with estimated wire
+loads, so the idle_leak_ratio sets drawn junctions against computed ones. `column_read` comes from
+`signoff run signoff/column.toml`, which judges the drawn column alone: DRC
+with the PDK's KLayout deck (0 errors), LVS (match) and extraction pass, and
+the row reads 0 bit errors at every corner on the extracted column. signoff
+holds the row open because the rail generator, header, sense chain, decoder
+slice and output latch of its bench are not drawn yet.
+
+The drawn column is 5.6 by 70.3 um, `cb_column.area_um2` = 393.6, with
+`cb_column.wiring_fF` = 55.3 of wiring capacitance, 8.5 fF on BL and 9.0 fF
+on BLB against the 9.6 fF estimated before. The picture is
+`doc/plots/cb_column.png`.
+
+Rows that are not met and the parts of the specification not built yet (the
+model, the logic's own bench and flow, and their planted faults) stand in
+`signoff/pending`, which CI prints with each run.
 
 ## Simulation cost
 
-The macro holds about 3,800 PSP devices with its logic, and ngspice took
-27 ms for each Newton iteration of it on one core (its own count of an
-access run at tt, schematic, with KLU). The benches that need no sleep
-equilibrium start from initial conditions, since the operating point of the
-whole macro alone takes minutes.
+The macro holds about 3,800 PSP devices with its logic. The whole CI run
+above took 4012 s (67 minutes) on the 8 cores of this machine. Its runs took
+the times below, on one core each (ngspice's own totals).
 
-The figures below come from the same run. One march run at tt took 3207 s of
-analysis for 163 clock cycles, 19.7 s a cycle, and one access run at tt took
-67 s for 3.6 cycles, 18.5 s a cycle, each on one core. The whole CI run took
-69 minutes on the 8 cores of this machine. That misses the 30 minutes aimed at
-for 8 cores and the 100 minutes for 2 cores (design review, R10), and stays
-inside the 120-minute limit of CI. The march and wake benches set the length
-of the run.
+| Bench | Runs | Each | Total |
+|---|---|---|---|
+| march | 5 | 47 to 49 min | 241 min |
+| wake | 5 | 16 to 17 min | 83 min |
+| access | 85 | 62 to 81 s | 101 min |
+| pairleak | 5 | 3.7 to 3.9 min | 19 min |
+| power | 1 | 5.9 min | 5.9 min |
+| colread | 80 | 3 to 5 s | 5.9 min |
+| sleep | 1 | 56 s | 0.9 min |
+
+The march sets the length of the run: it cannot lose cycles without losing a
+case, and it starts first, while the wake bench waits for the access samples
+because signoff takes the rows in the order of the limits. The whole CI run
+misses the 30 minutes aimed at for 8 cores (design review, R10) and stays
+inside the 120-minute limit of CI.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, besides ngspice, xschem, Yosys and Tcl. Only a run whose last line
+machines, besides ngspice, xschem, Yosys, Magic, KLayout and Tcl. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
 on the list of open items, `signoff/pending`.
 
@@ -95,9 +118,15 @@ The typical write and read of the whole macro (the march bench at tt):
 
     make write-read
 
+It runs one march at tt and prints nothing until it ends, about 55 minutes
+later.
+
 Everything that CI runs, the unit tests and `signoff run` on every corner:
 
     make test
+
+It builds the layout, runs the unit tests and the rule check of the column,
+then `signoff run` on both configurations, for about 67 minutes on 8 cores.
 
 ## Layout of the repository
 
@@ -109,6 +138,7 @@ Everything that CI runs, the unit tests and `signoff run` on every corner:
 | `synth/` | Yosys script and the gate-netlist-to-SPICE writer |
 | `benches/` | ngspice testbenches, their stimulus programs and shared parts |
 | `scripts/` | Tcl generators of the stimulus, the columns and the top level; the RSNM sweep |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
-| `tests/` | unit tests of the generators, their inputs, and the block testbench configuration |
-| `doc/` | datasheet, design review and design failures |
+| `layout/` | Magic script of the drawn column, the own LU.b and wide-metal check, the layout picture script |
+| `signoff/` | sign-off configurations of the macro and the drawn column, the locked limits and the open items |
+| `tests/` | unit tests of the generators, the butterfly measure and the rule check, their inputs, the planted faults, and the block testbench configurations |
+| `doc/` | datasheet, design review, design failures, crossings, the three attempt records and plots |
