@@ -425,3 +425,24 @@ The periphery outside the logic and the columns holds only about 116 nA, so
 which leak about 2.5 nA a micrometre at ff_hot against 0.57 nA at
 L = 0.20 um. MEN at L = 0.20 um saved 9 nA on the schematic column and must be
 drawn before it counts.
+
+11.1 Duplicated cells in the always-on logic
+--------------------------------------------
+
+ABC gave each of the six flops of the sequencer its own two-input gate for
+the sleep clear, and three of them their own inverter of the clock, so the
+always-on logic held 31 cells where 23 do the same. Yosys merges identical
+cells only of its own types unless told otherwise; ``opt_merge -share_all``
+after the mapping now keeps one copy of each. The input register on VDDP
+went from 56 to 37 cells in the same step. With nothing else changed,
+``signoff sim signoff/sram.toml sleep --corner ff_hot`` gave 474.2 nA
+against 515.1 nA before (extracted column, worst input state), which meets
+the row. The same deck run on to 5 us outside the project read 471.5 nA at
+1 us, 465.7 nA at 2 us and 456.5 nA at 5 us, so the row's window lies near
+the peak of the settling and not below the settled figure. The 400 nA
+that the review asked for before drawing is not reached: the sixteen
+columns hold about 215 nA (the breakdown above), and the 23 cells of logic
+alone draw 127 nA at ff_hot in the sleep state with CE and WE high (an
+operating point of cb_logic alone, outside the project). Going lower needs
+the sequencer's access toggles moved onto VDDP with a reset that holds
+while VDDP ramps, which is not built.

@@ -37,6 +37,9 @@ foreach {top sources} $designs {
 
     dfflibmap -liberty $liberty {*}$dont_use
     abc -liberty $liberty {*}$dont_use
+    # ABC gives each flop its own copy of the sleep clear and of the inverted
+    # clock; one copy of each leaks less in sleep.
+    opt_merge -share_all
     opt_clean -purge
 
     # Constants come from tie cells, and outputs that share a net get buffers,
