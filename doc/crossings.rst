@@ -22,8 +22,7 @@ decks and ``method=gear`` option from the configuration
 ``tests/crossings.toml``. That configuration holds no rows and
 does not include the locked limits, so it carries its own corners. All
 figures are schematic figures with nominal devices and no mismatch, from the
-crossings run of ``signoff sim`` on commit 9f54d9a. The block decks and
-netlists are unchanged at commit e709734.
+crossings run of ``signoff sim -j 3`` on commit 845ce62, 25 December 2026.
 
 The corners of the run are listed below. The tt corner is the reference, and
 ss_cold_x is the locked ss_cold corner under its own name.
@@ -69,10 +68,10 @@ ss_cold_x is the locked ss_cold corner under its own name.
      - wcs
      - fast devices with slow passives
 
-The 55 runs took 3 min 52 s on three cores. A blk_logic run takes 56 to
-82 s, a blk_sense run about 28 s, a blk_decoder run about 13 s, and every
-other run less than 10 s. At ss_cold_x and ss_bcs the operating point of
-blk_logic was found only by source stepping, after both gmin methods failed.
+The 55 runs ran three at a time. In this run the operating point of
+blk_logic was found by dynamic gmin stepping at every corner; in an earlier
+run, with the 31-cell logic, it needed source stepping at ss_cold_x and
+ss_bcs.
 
 3. Results
 ==========
@@ -101,7 +100,7 @@ counts are zero and every figure that its deck prints was measured.
      - 0.00, -0.80, works
    * - blk_railgen
      - rail_v, wake_error_mv
-     - 0.710, 13.7, works
+     - 0.710, 13.6, works
      - 0.543, 2.8, works
      - 0.659, 17.8, works
      - 0.543, 7.8, works
@@ -164,11 +163,11 @@ counts are zero and every figure that its deck prints was measured.
      - 0, 1222, works
    * - blk_logic
      - word_errors, clk_wl_ps
-     - 0, 1172, works
-     - 0, 2001, works
-     - 0, 1122, works
-     - 0, 1939, works
-     - 0, 795, works
+     - 0, 1137, works
+     - 0, 1925, works
+     - 0, 1091, works
+     - 0, 1862, works
+     - 0, 777, works
 
 With SAE_EN low, SAE stays below 16 uV at every corner in blk_sachain. The
 sweep of blk_sweep finds both lobes of the butterfly at every line level from
@@ -182,9 +181,9 @@ The first run of blk_logic printed word_errors = 1 at every corner, tt
 included. The write word (0xA5A5) and the address (5) were registered
 correctly, but the deck still expected 0x5A5A in the data register after the
 read edge, while the register loads only at an accepted write and keeps
-0xA5A5. The deck's expectation was mended, and a rerun of blk_logic at the
-five corners of the table gave word_errors = 0 at each, with the same
-delays. The blk_logic row of the table is from that rerun.
+0xA5A5. The deck's expectation was mended, and every later run of
+blk_logic, the one in the table included, gave word_errors = 0 at each
+corner.
 
 No block stops working at a crossing. The WLE-to-WL delay of blk_decoder is
 600 ps at ss_cold_x and 597 ps at ss_bcs, which is at the 0.6 ns budget for

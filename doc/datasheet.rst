@@ -107,7 +107,7 @@ access is accepted at the next rising edge.
 ==================
 
 The table gives the figures of the main benches. They come from the whole
-CI run of commit d9313df named in the README, with the drawn column
+CI run of commit 845ce62 named in the README, with the drawn column
 extracted.
 
 .. list-table::
@@ -119,22 +119,22 @@ extracted.
      - Figure (range over the corners)
    * - Read access, clock to DOUT
      - five corners
-     - 1.79 (ff_hot) to 3.67 (ss_cold) ns
+     - 1.78 (ff_hot) to 3.65 (ss_cold) ns
    * - Wordline low to precharge on
      - five corners
-     - 0.227 (ff_hot) to 0.535 (ss_cold) ns
+     - 0.229 (ff_hot) to 0.538 (ss_cold) ns
    * - Wake-up, SLEEP release to first valid DOUT
      - five corners
      - 16.6 (ff_hot) to 18.5 (ss_cold) ns
    * - Sleep current into VDD and IBIAS
      - ff_hot, inputs high, IBIAS off
-     - 515.1 nA (limit 500 nA, not met)
+     - 474.2 nA (limit 500 nA)
    * - Sleep current with IBIAS left on
      - ff_hot, inputs high
-     - 5585 nA
+     - 5544 nA
    * - Supply current, continuous reads
      - tt, 100 MHz
-     - 272.0 uA
+     - 267.3 uA
    * - Read static noise margin, mismatch mean
      - five corners, 30 samples
      - 192.5 (fs_hot) to 253.5 mV
@@ -143,7 +143,7 @@ extracted.
      - 6.38 (sf_cold) to 10.77 (ff_hot) %
    * - Pair trip time over release-to-wordline delay
      - five corners
-     - 295 (ss_cold) to 1397 (ff_hot)
+     - 296 (ss_cold) to 1401 (ff_hot)
    * - Idle line leakage over a column precharged to VDD
      - ff_hot
      - 0.738

@@ -102,7 +102,7 @@ that covers it.
        netlist of the logic.
      - sleep.i_sleep_na at ff_hot with the synthesised netlist; the flow's
        own rows are not built yet
-     - sleep.i_sleep_na 515.1 (ff_hot, worst input state), not met
+     - sleep.i_sleep_na 474.2 (ff_hot, worst input state)
    * - R8
      - DOUT driven from VDDP sags through mid-rail in sleep and loses a
        word read just before SLEEP.
@@ -208,7 +208,7 @@ against the specification in the same way as the findings above.
        access after wake-up loads it at the edge that accepts the access,
        before any wordline or write driver opens.
      - sleep.i_sleep_na at ff_hot; wake.bit_errors and wake.wake_ns
-     - sleep.i_sleep_na 515.1 (ff_hot), not met; wake.wake_ns 16.6
+     - sleep.i_sleep_na 474.2 (ff_hot); wake.wake_ns 16.6
        (ff_hot) to 18.5 (ss_cold)
    * - C2
      - PU devices at L = 0.13 um leaked most of the 1.55 nA a cell at
@@ -217,7 +217,7 @@ against the specification in the same way as the findings above.
      - PU at 0.60/0.20 um, which leaks 0.73 nA a cell and keeps the RSNM
        gain.
      - sleep.i_sleep_na; rsnm.gain_pct at every corner
-     - sleep.i_sleep_na 515.1 (ff_hot), not met; rsnm.gain_pct 6.38 (sf_cold) to
+     - sleep.i_sleep_na 474.2 (ff_hot); rsnm.gain_pct 6.38 (sf_cold) to
        10.8 (ff_hot)
    * - C3
      - Continuous reads drew 333.6 uA at tt against 300 uA, with the data
@@ -263,10 +263,13 @@ column extracted.
      - serious
      - The bench holds the worst input state (inputs high, DOUT 0xFFFF) and
        prints the current with the reference left on. The datasheet states
-       that the host must turn IBIAS off in sleep.
+       that the host must turn IBIAS off in sleep. The always-on logic keeps
+       one copy of each identical cell (23 cells where it had 31). The
+       400 nA asked for before drawing is not reached (design failures,
+       section 11.1).
      - sleep.i_sleep_na and i_ibias_on_na at ff_hot
-     - 515.1 nA, not met (design failures, section 11); 5585 nA with the
-       reference on
+     - 474.2 nA, 26 nA to spare (515.1 nA before the logic was mended);
+       5544 nA with the reference on
    * - F3
      - The access run at ff_hot, sample 1, stopped on the timed read in
        every whole run, maybe on a metastable amplifier or latch.
@@ -303,7 +306,7 @@ column extracted.
      - Estimated wire loads on SAE, PRE, PRE_b, PEN_b, WEN, RAIL, SLP,
        DINQ, AQ and the clock. A clock buffer on VDD inside the macro.
      - power.i_vdd_ua at tt; access at every corner
-     - 272.0 uA at tt, against 244.7 uA before
+     - 267.3 uA at tt, against 244.7 uA before
    * - F8
      - The march read 0 against fifteen ones but never 1 against fifteen
        zeros.

@@ -357,6 +357,25 @@ and no longer XC3.Q. The stimulus generator now writes the extracted names.
 Decks that place a column themselves keep the schematic names, which
 signoff maps.
 
+8.8 Host reference with a corner at its resting point
+-----------------------------------------------------
+
+The whole CI run of commit 31a06d2 stopped one run of 255: the wake bench at
+tt, at 1236.69 ns, 1.69 ns after the rising edge of the ninth read after the
+long sleep, where the sense chain fires. ngspice named the reference node of
+the host's bias mirror, as in section 8.4. That source was a clipped ramp,
+5 uA times min(1, (VDD - SLEEP) / VDD), whose corner lies at SLEEP = 0 V, the
+level at which SLEEP rests while the macro is awake. The SLEEP net is held by
+a buffer, and the macro's input gates couple the firing onto it by
+microvolts, so the slope of the source could flip between 0 and
+-4.2 uA/V from one Newton step to the next. The gate is now a smooth step
+centred at VDD/2, which is flat within 1e-8 of its value at either rail. It
+moved the sleep current at ff_hot from 474.224 to 474.219 nA and the access
+time at tt from 2.34986 to 2.34985 ns (``signoff sim`` at one corner each).
+The deck, the macro and the options are unchanged. The whole CI run of
+commit 845ce62, with the smooth gate, ran all its runs to the end, the wake
+bench at tt included (17.20 ns).
+
 9. Dummy wordline
 =================
 
@@ -437,7 +456,7 @@ after the mapping now keeps one copy of each. The input register on VDDP
 went from 56 to 37 cells in the same step. With nothing else changed,
 ``signoff sim signoff/sram.toml sleep --corner ff_hot`` gave 474.2 nA
 against 515.1 nA before (extracted column, worst input state), which meets
-the row. The same deck run on to 5 us outside the project read 471.5 nA at
+the row; the whole CI run of commit 845ce62 gave the same figure. The same deck run on to 5 us outside the project read 471.5 nA at
 1 us, 465.7 nA at 2 us and 456.5 nA at 5 us, so the row's window lies near
 the peak of the settling and not below the settled figure. The 400 nA
 that the review asked for before drawing is not reached: the sixteen

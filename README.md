@@ -34,7 +34,7 @@ and Sheikholeslami, sections II and III).
 ## Results
 
 The table gives the worst figure of each row of the specification from the
-whole CI run of commit d9313df on a clean clone, 24 December 2026, which
+whole CI run of commit 845ce62 on a clean clone, 25 December 2026, which
 ended SIGNOFF OPEN on both configurations. The column of every macro bench is
 the flat extraction of the drawn `cb_column` (capacitance only), and every
 other block is a schematic with estimated wire loads, so signoff marks the
@@ -45,16 +45,16 @@ rows "on the schematic".
 | `write_read_tt` | at most 0 bits | 0 bits | tt | met, extracted column |
 | `write_read` | at most 0 bits | 0 bits | all five corners | met, extracted column |
 | `read_mismatch` | at most 0 bits | 0 bits | 80 samples | met, extracted column |
-| `read_access` | at most 5 ns | 3.673 ns | ss_cold | met, extracted column |
+| `read_access` | at most 5 ns | 3.645 ns | ss_cold | met, extracted column |
 | `rsnm_mean` | at least 60 mV | 192.5 mV | fs_hot | met, schematic |
 | `rsnm_sigma` | at most 150 mV | 14.27 mV | ff_hot | met, schematic |
 | goal: mean less 4 sigma | at least 60 mV | 135.4 mV | all corners | met, schematic |
 | `read_margin_gain` | at least 10 % | 6.38 % | sf_cold | out of reach, three recorded attempts |
-| `wake_time` | at most 20 ns | 18.48 ns | ss_cold | met, extracted column |
+| `wake_time` | at most 20 ns | 18.49 ns | ss_cold | met, extracted column |
 | `sleep_retention` | at most 0 bits | 0 bits | all five corners | met, extracted column |
-| `sleep_current` | at most 500 nA | 515.1 nA | ff_hot, inputs high | missed, extracted column |
-| `read_current` | at most 300 uA | 272.0 uA | tt | met, extracted column |
-| `pair_leak` | at least 1 x | 295.4 x | ss_cold | met, extracted column |
+| `sleep_current` | at most 500 nA | 474.2 nA | ff_hot, inputs high | met, extracted column |
+| `read_current` | at most 300 uA | 267.3 uA | tt | met, extracted column |
+| `pair_leak` | at least 1 x | 295.8 x | ss_cold | met, extracted column |
 | `write_mismatch` (project row) | at most 0 bits | 0 bits | 80 samples | met, extracted column |
 | `column_read` (drawn column) | at most 0 bits | 0 bits | all five corners | met, extracted column; open, see below |
 | `model_agreement` | at most 15 % | none | - | not built |
@@ -63,7 +63,7 @@ rows "on the schematic".
 | `flow_violations` | at most 0 violations | none | - | not built |
 | `flow_slack_slow` | at least 0 ns | none | - | not built |
 | `flow_slack_fast` | at least 0 ns | none | - | not built |
-| `read_access_3ns` | at most 3 ns | 3.673 ns | ss_cold | missed (stretch) |
+| `read_access_3ns` | at most 3 ns | 3.645 ns | ss_cold | missed (stretch) |
 | `idle_leak_ratio` | at most 0.5 x | 0.738 x | ff_hot | missed (stretch) |
 
 The RSNM bench takes its line level from the extracted column and draws the
@@ -87,25 +87,35 @@ model, the logic's own bench and flow, and their planted faults) stand in
 
 ## Simulation cost
 
-The macro holds about 3,800 PSP devices with its logic. The whole CI run
-above took 4012 s (67 minutes) on the 8 cores of this machine. Its runs took
-the times below, on one core each (ngspice's own totals).
+The macro holds 3,737 PSP devices with its logic. The whole CI run above
+took 4925 s (82 minutes) on the 8 cores of this machine, and its runs used
+592 CPU-minutes. Its runs took the times below, on one core each (ngspice's
+own totals).
 
 | Bench | Runs | Each | Total |
 |---|---|---|---|
-| march | 5 | 47 to 49 min | 241 min |
-| wake | 5 | 16 to 17 min | 83 min |
-| access | 85 | 62 to 81 s | 101 min |
-| pairleak | 5 | 3.7 to 3.9 min | 19 min |
-| power | 1 | 5.9 min | 5.9 min |
-| colread | 80 | 3 to 5 s | 5.9 min |
-| sleep | 1 | 56 s | 0.9 min |
+| march | 5 | 58 to 62 min | 302 min |
+| access | 85 | 75 to 112 s | 126 min |
+| wake | 5 | 19 to 21 min | 100 min |
+| pairleak | 5 | 4.3 to 4.5 min | 22 min |
+| power | 1 | 7.2 min | 7.2 min |
+| colread | 80 | 4 to 7 s | 6.8 min |
+| sleep | 1 | 91 s | 1.5 min |
 
 The march sets the length of the run: it cannot lose cycles without losing a
 case, and it starts first, while the wake bench waits for the access samples
-because signoff takes the rows in the order of the limits. The whole CI run
-misses the 30 minutes aimed at for 8 cores (design review, R10) and stays
-inside the 120-minute limit of CI.
+because signoff takes the rows in the order of the limits. The last two wake
+runs start only when march runs end, so the run ends about 20 minutes after
+the march.
+
+This is more than the 75 minutes that the project keeps the whole run under
+on 8 cores, and it misses the 30 minutes aimed at (design review, R10); it
+stays inside the 120-minute limit of CI. The same benches ran 22 to 29 %
+slower on this machine than in the whole run of 24 December, which took
+67 minutes for the same benches with the 31-cell logic (march 47 to
+49 min, access 62 to 81 s, wake 16 to 17 min, pairleak 3.7 to 3.9 min); the
+colread runs, whose netlist did not change, took 6.8 against 5.9 minutes in
+all. The gap is listed in `signoff/pending`.
 
 ## Use
 
@@ -118,15 +128,16 @@ The typical write and read of the whole macro (the march bench at tt):
 
     make write-read
 
-It runs one march at tt and prints nothing until it ends, about 55 minutes
-later.
+It runs one march at tt and prints nothing until it ends, about 60 minutes
+later on this machine.
 
 Everything that CI runs, the unit tests and `signoff run` on every corner:
 
     make test
 
 It builds the layout, runs the unit tests and the rule check of the column,
-then `signoff run` on both configurations, for about 67 minutes on 8 cores.
+then `signoff run` on both configurations, for about 82 minutes on the 8
+cores of this machine.
 
 ## Layout of the repository
 
