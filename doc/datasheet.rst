@@ -108,7 +108,8 @@ access is accepted at the next rising edge.
 
 The table gives the figures of the main benches. They come from the whole
 CI run of commit 845ce62 named in the README, with the drawn column
-extracted.
+extracted and every other block a schematic; the RSNM rows draw the
+butterfly of a schematic cell at the line level of the extracted column.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +165,8 @@ gives the table.
 
 The column of sixteen cells, bit-line conditioning, sense amplifier and
 write driver is drawn by one Magic script from plain paint. It measures
-5.6 by 70.3 um (393.6 um2) and carries 55.3 fF of wiring capacitance, 8.5 fF
+5.6 by 70.3 um (393.6 um2) and, extracted in the column sign-off of the CI
+run of commit 845ce62, carries 55.3 fF of wiring capacitance, 8.5 fF
 of it on BL and 9.0 fF on BLB. The PDK's KLayout rule deck finds no error,
 LVS matches 122 devices and 28 ports, and the project's own check of LU.b and
 the wide-metal spacing finds no violation.

@@ -30,10 +30,11 @@ lappend lines ""
 lappend lines ".subckt cbsram16x16 $ports"
 lappend lines ""
 
-# The pin sees one buffer, and the 46 flop clocks hang on a net driven from
-# the macro's own VDD, so their power is counted in I(VDD). buf_4 drives
-# their 90 fF with a sharp edge, which keeps the input register's hold at
-# ss_cold; a slow clock edge once lost it.
+# The pin sees one buffer, and the 25 clock pins of the logic and the input
+# register, 23 of them flops, hang on a net driven from the macro's own VDD,
+# so their power is counted in I(VDD). buf_4 drives them with a sharp edge,
+# which keeps the input register's hold at ss_cold; a slow clock edge once
+# lost it.
 lappend lines "* Clock buffer, always on"
 lappend lines "xdclk   clock  CLK      VDD  VSS sg13g2_buf_4"
 lappend lines ""

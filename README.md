@@ -76,7 +76,8 @@ the row reads 0 bit errors at every corner on the extracted column. signoff
 holds the row open because the rail generator, header, sense chain, decoder
 slice and output latch of its bench are not drawn yet.
 
-The drawn column is 5.6 by 70.3 um, `cb_column.area_um2` = 393.6, with
+In `signoff run signoff/column.toml` of the same CI run (extracted), the
+drawn column is 5.6 by 70.3 um, `cb_column.area_um2` = 393.6, with
 `cb_column.wiring_fF` = 55.3 of wiring capacitance, 8.5 fF on BL and 9.0 fF
 on BLB against the 9.6 fF estimated before. The picture is
 `doc/plots/cb_column.png`.
