@@ -70,21 +70,23 @@ $(BUILD)/macro/cbsram16x16.spice: scripts/macro.tcl
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(BUILD)/layout/cb_column.gds
+layout: $(BUILD)/layout/cb_column.gds $(BUILD)/layout/cb_railgen.gds
 
 # Magic leaves an old GDS in place when the script stops, so it is removed first.
-$(BUILD)/layout/cb_column.gds: layout/cb_column.tcl
+$(BUILD)/layout/cb_column.gds $(BUILD)/layout/cb_railgen.gds &: layout/cb_column.tcl
 	@mkdir -p $(@D)
-	rm -f $@
+	rm -f $(BUILD)/layout/cb_column.gds $(BUILD)/layout/cb_railgen.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
-	@test -s $@ || { echo "magic wrote no $@: see $(@D)/magic.log"; exit 1; }
+	@for gds in $(BUILD)/layout/cb_column.gds $(BUILD)/layout/cb_railgen.gds; do \
+	    test -s $$gds || { echo "magic wrote no $$gds: see $(@D)/magic.log"; exit 1; }; done
 
 # The picture is committed, so it is remade by hand after a layout change.
-plot-layout: $(BUILD)/layout/cb_column.gds
+plot-layout: $(BUILD)/layout/cb_column.gds $(BUILD)/layout/cb_railgen.gds
 	$(PYTHON_EXE) layout/plot.py
 
-rules: $(BUILD)/layout/cb_column.gds layout/rules.tcl layout/rules.drc
+rules: $(BUILD)/layout/cb_column.gds $(BUILD)/layout/cb_railgen.gds layout/rules.tcl layout/rules.drc
 	tclsh layout/rules.tcl $(BUILD)/layout/cb_column.gds $(BUILD)/layout/rules.txt
+	tclsh layout/rules.tcl $(BUILD)/layout/cb_railgen.gds $(BUILD)/layout/rules_railgen.txt
 
 # ---------------------------------------------------------------------------
 # Sign-off and longer sweeps

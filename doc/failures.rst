@@ -376,6 +376,18 @@ The deck, the macro and the options are unchanged. The whole CI run of
 commit 845ce62, with the smooth gate, ran all its runs to the end, the wake
 bench at tt included (17.20 ns).
 
+8.9 Column bench through undrawn blocks
+---------------------------------------
+
+The first column bench took its wordline, amplifier enable and output from
+the macro's header, predecoder, wordline driver, sense chain and output
+latch. None of them is drawn, so signoff held ``column_read`` to the
+schematic although the column itself was extracted. The column bench now
+drives the wordline and SAE through standard-cell buffers and reads the
+amplifier's outputs, with the drawn rail generator as its only other block.
+The old bench stays in the macro configuration as ``colwrite``, which holds
+``write_mismatch`` and the planted output-latch fault.
+
 9. Dummy wordline
 =================
 
@@ -419,6 +431,17 @@ leaves a gap of 0.19 um.
 
 ``signoff extract`` found no cell cb_column in the GDS, because saving the
 .mag under its path renames the cell. The script writes the GDS first.
+
+10.5 Rail generator layout
+--------------------------
+
+The rail generator is drawn by the same script, with its three capacitors
+over the transistors. With one TopMetal1 plate on each capacitor, the 1.0 um
+gaps between the plates broke TM1.b (1.64 um), so one TopMetal1 sheet covers
+all three. Magic's own rules then flag the 0.2 um rim of each capacitor under
+that sheet as MIM.e, spacing to unrelated TopMetal1, although the sheet is
+the top plate's own net. The PDK's KLayout deck passes MIM.e, and sign-off
+uses that deck, so the flag stays unfixed.
 
 11. Sleep current in the worst state
 ====================================

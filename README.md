@@ -56,7 +56,7 @@ rows "on the schematic".
 | `read_current` | at most 300 uA | 267.3 uA | tt | met, extracted column |
 | `pair_leak` | at least 1 x | 295.8 x | ss_cold | met, extracted column |
 | `write_mismatch` (project row) | at most 0 bits | 0 bits | 80 samples | met, extracted column |
-| `column_read` (drawn column) | at most 0 bits | 0 bits | all five corners | met, extracted column; open, see below |
+| `column_read` (drawn column) | at most 0 bits | 0 bits | all five corners | met, extracted column and rail generator |
 | `model_agreement` | at most 15 % | none | - | not built |
 | `logic_bench` | at most 0 errors | none | - | not built |
 | `logic_reset` | at most 0 outputs | none | - | not built |
@@ -69,18 +69,28 @@ rows "on the schematic".
 The RSNM bench takes its line level from the extracted column and draws the
 butterfly of a schematic cell. The leak bench compares the extracted column
 with the conventional column, which stays a schematic with estimated wire
-loads, so the idle_leak_ratio sets drawn junctions against computed ones. `column_read` comes from
-`signoff run signoff/column.toml`, which judges the drawn column alone: DRC
-with the PDK's KLayout deck (0 errors), LVS (match) and extraction pass, and
-the row reads 0 bit errors at every corner on the extracted column. signoff
-holds the row open because the rail generator, header, sense chain, decoder
-slice and output latch of its bench are not drawn yet.
+loads, so the idle_leak_ratio sets drawn junctions against computed ones.
 
-In `signoff run signoff/column.toml` of the same CI run (extracted), the
-drawn column is 5.6 by 70.3 um, `cb_column.area_um2` = 393.6, with
-`cb_column.wiring_fF` = 55.3 of wiring capacitance, 8.5 fF on BL and 9.0 fF
-on BLB against the 9.6 fF estimated before. The picture is
-`doc/plots/cb_column.png`.
+`column_read` comes from `signoff run signoff/column.toml`, which judges the
+drawn column alone. Its bench writes and reads two extracted columns from
+their own precharge, pair and amplifier, with the drawn rail generator and
+with the wordline, SAE and the other control lines driven through
+standard-cell buffers. SAE rises 0.66 ns after the wordline at every
+corner, the shortest delay of the macro's sense chain at any corner, and
+the lines are split by 705 mV (ss_cold) to 1196 mV (ff_hot) when it rises.
+The configuration ends SIGNOFF PASS: DRC with the PDK's KLayout deck
+(0 errors), LVS (match) and extraction of both drawn cells, the row at
+0 bit errors at every corner, and the planted layout fault caught.
+
+In the same run (extracted), the drawn column is 5.6 by 70.3 um,
+`cb_column.area_um2` = 393.6, with `cb_column.wiring_fF` = 55.3 of wiring
+capacitance, 8.5 fF on BL and 9.0 fF on BLB against the 9.6 fF estimated
+before. The rail generator is 79.3 by 27.3 um, `cb_railgen.area_um2` =
+2164.9, with `cb_railgen.wiring_fF` = 92.7; its three MIM capacitors set
+its size and cover its transistors. The project's own check of LU.b and
+the wide-metal spacing finds no violation in either cell. The pictures are
+`doc/plots/cb_column.png` and `doc/plots/cb_railgen.png`. The macro
+benches still take the rail generator's schematic.
 
 Rows that are not met and the parts of the specification not built yet (the
 model, the logic's own bench and flow, and their planted faults) stand in
