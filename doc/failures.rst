@@ -388,6 +388,44 @@ amplifier's outputs, with the drawn rail generator as its only other block.
 The old bench stays in the macro configuration as ``colwrite``, which holds
 ``write_mismatch`` and the planted output-latch fault.
 
+8.10 Faster settings that stopped the march
+------------------------------------------
+
+The march and the wake bench set the length of the whole CI run, and
+ngspice spends about nine tenths of their time in device evaluation, about
+23 ms a Newton iteration for the whole macro. Five settings were tried on a
+copy of the march deck of the whole CI run of commit 845ce62, cut to its
+first 200 ns at tt, against 384 s with the present ones. All five read the
+same 32 words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15
+
+   * - Setting
+     - Time
+   * - Step cap 0.2 ns
+     - 357 s
+   * - Truncation tolerance 10
+     - 347 s
+   * - Step cap 0.2 ns and truncation tolerance 10
+     - 304 s
+   * - Relative tolerance 2e-3
+     - 304 s
+   * - Trapezoidal integration
+     - 297 s
+
+The whole march then stopped with a time step too small under each setting
+taken further: the relative tolerance at ff_hot after 636 ns, the
+trapezoidal method (run at ff_hot only) after 216 ns, and the step cap with
+the truncation tolerance at fs_hot after 1237 ns. The runs at the other
+corners were ended at each stop and give no figure. Each stop named the
+host reference node. The march keeps the present settings. The wake bench
+ran with the relative tolerance of 2e-3 at all five corners without a stop,
+with the same bits, wake_ns at most 0.06 ns longer and each run 17 to 22 %
+shorter (``signoff sim`` of the wake bench, commit c66350b with the setting
+added), so that bench alone takes it.
+
 9. Dummy wordline
 =================
 
