@@ -28,9 +28,9 @@
 
 * The step is capped at 0.1 ns. A longer step could leap over the firing
 * of the sense chain and leave a state that no shorter step continued.
-* A relative tolerance of 2e-3 takes a fifth off each run. At all five
-* corners it kept every bit and moved wake_ns by 0.06 ns at most. The march
-* stopped with it, so the setting is this deck's alone.
+* A relative tolerance of 2e-3 took a fifth off the first 200 ns of the
+* march. Here it kept every bit at all five corners and moved wake_ns by
+* 0.06 ns at most; the march stopped with it, so it is this deck's alone.
 .options reltol=2e-3
 .tran 2n 1330n 0 0.1n
 .save v(clk) v(sleep) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

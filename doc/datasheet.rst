@@ -107,7 +107,7 @@ access is accepted at the next rising edge.
 ==================
 
 The table gives the figures of the main benches. They come from the whole
-CI run of commit 845ce62 named in the README, with the drawn column
+CI run of commit 4051505 named in the README, with the drawn column
 extracted and every other block a schematic; the RSNM rows draw the
 butterfly of a schematic cell at the line level of the extracted column.
 
@@ -150,7 +150,7 @@ butterfly of a schematic cell at the line level of the extracted column.
      - 0.738
    * - RAIL one period after wake-up from 0 V
      - five corners
-     - 0.483 (ss_cold) to 0.868 (ff_hot) V
+     - 0.481 (ss_cold) to 0.868 (ff_hot) V
 
 The pair trip figure is a lower bound. Where the split never reaches 100 mV,
 the bench's window ramp ends the measure at 290 ns.
@@ -166,7 +166,7 @@ gives the table.
 The column of sixteen cells, bit-line conditioning, sense amplifier and
 write driver is drawn by one Magic script from plain paint. It measures
 5.6 by 70.3 um (393.6 um2) and, extracted in the column sign-off of the CI
-run of commit 845ce62, carries 55.3 fF of wiring capacitance, 8.5 fF
+run of commit 4051505, carries 55.3 fF of wiring capacitance, 8.5 fF
 of it on BL and 9.0 fF on BLB. The PDK's KLayout rule deck finds no error,
 LVS matches 122 devices and 28 ports, and the project's own check of LU.b and
 the wide-metal spacing finds no violation.
@@ -176,7 +176,7 @@ the wide-metal spacing finds no violation.
 
 The rail generator is drawn by the same script. It measures 79.3 by 27.3 um
 (2164.9 um2), set by its three 25 by 25 um MIM capacitors, which cover the
-transistors, and carries 92.7 fF of wiring capacitance. MD and MDB form one
+transistors, and carries 92.7 fF of wiring capacitance in the same run. MD and MDB form one
 row of 22 equal 5 um fingers with MD's two at the centre and a dummy at each
 end. MB, MS and MSB form one row of 45 equal 0.5 um fingers with MB at the
 centre, MS's four placed symmetrically about it, and a dummy at each end.

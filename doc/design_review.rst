@@ -50,8 +50,8 @@ that covers it.
      - wake.rail_eq_e0_v, rail_eq_e1_v, rail_long_e0_v, rail_long_e1_v;
        power.boost_active_v
      - wake.rail_eq_e0_v 0 at every corner, since the first wake-up now
-       starts from RAIL at 0 V; rail_eq_e1_v 0.483 (ss_cold) to 0.868
-       (ff_hot); rail_long_e0_v 0.559 (ss_cold) to 0.881 (ff_hot);
+       starts from RAIL at 0 V; rail_eq_e1_v 0.481 (ss_cold) to 0.868
+       (ff_hot); rail_long_e0_v 0.560 (ss_cold) to 0.882 (ff_hot);
        power.boost_active_v 0.0005 (tt)
    * - R3
      - At ss_cold VDD is below 2 |Vtp|, so PMOS switches alone cannot pass
@@ -62,8 +62,8 @@ that covers it.
        only after the dummy wordline DWL is low.
      - access.release_bl_v, access.release_blb_v and access.bit_errors
        (word 0 then word 15 of opposite data), every corner
-     - access.release_bl_v 0.545 (ss_cold) to 0.883 (ff_hot),
-       release_blb_v 0.546 (ss_cold) to 0.884 (ff_hot); access.bit_errors
+     - access.release_bl_v 0.549 (ss_cold) to 0.878 (ff_hot),
+       release_blb_v 0.551 (ss_cold) to 0.878 (ff_hot); access.bit_errors
        0 at all 5 corners
    * - R4
      - The pair's own Vt offset, amplified between release and wordline
@@ -73,7 +73,7 @@ that covers it.
        The split budget carries the offset term.
      - access.split_wl_mv under 16 mismatch samples (row read_mismatch);
        pairleak.trip_ratio_offset for a three-sigma pair
-     - access.split_wl_mv -6.12 to 16.67 mV over the mismatch runs;
+     - access.split_wl_mv -6.65 to 19.29 mV over the mismatch runs;
        pairleak.trip_ratio_offset 27.4 (ss_cold) to 96.5 (ff_hot)
    * - R5
      - At ff_hot RAIL sits so high that lowering the lines gains almost no
@@ -92,8 +92,8 @@ that covers it.
        butterfly is taken at the higher of that level and RAIL through
        100 ohm.
      - rsnm.line_level_v against access.release_bl_v
-     - rsnm.line_level_v 0.556 (ss_cold) to 0.887 (ff_hot) against
-       access.release_bl_v 0.550 (ss_cold) to 0.877 (ff_hot), nominal
+     - rsnm.line_level_v 0.551 (ss_cold) to 0.887 (ff_hot) against
+       access.release_bl_v 0.549 (ss_cold) to 0.878 (ff_hot), nominal
    * - R7
      - Decap fill of the stock flow adds gate leakage to the always-on
        logic in sleep and breaks the kit's DRC.
@@ -111,25 +111,26 @@ that covers it.
        word through sleep.
      - sleep.dout0_v, dout1_v and i_load_na; wake.bit_errors includes a
        check of DOUT after 1 us of sleep entered right after a read
-     - sleep.dout0_v 1.09e-06 (ff_hot), dout1_v 1.32 (ff_hot), i_load_na
-       57.1 (ff_hot); wake.bit_errors 0 at all 5 corners
+     - sleep.dout0_v 1.32 and dout1_v 1.32 (ff_hot, DOUT high in the worst
+       input state), i_load_na 53.0 (ff_hot); wake.bit_errors 0 at all 5
+       corners
    * - R9
      - An open IBIAS pin winds up in sleep and pulls RAIL down at wake-up.
      - moderate
      - The IBIAS diode stays on its pin. Every bench models the host
        reference as a PMOS mirror from VDD switched by SLEEP.
      - sleep.ibias_v and i_ibias_na; wake.ibias_sleep_eq_v and ibias_peak_ua
-     - sleep.ibias_v 0.00706 (ff_hot), i_ibias_na 0.175 (ff_hot);
-       wake.ibias_sleep_eq_v 0.0023 (fs_hot) to 0.158 (ss_cold),
-       ibias_peak_ua 5.06 (ss_cold) to 5.80 (ff_hot)
+     - sleep.ibias_v 0.0125 (ff_hot), i_ibias_na 0.333 (ff_hot);
+       wake.ibias_sleep_eq_v 0.0021 (fs_hot) to 0.047 (sf_cold),
+       ibias_peak_ua 5.04 (ss_cold) to 5.64 (ff_hot)
    * - R10
      - The planned decks cost three to five CPU hours.
      - serious
      - Data by .ic where no write is asked for, the clock stopped in sleep,
        access in four cycles, faults on short decks.
      - seconds per simulated cycle and the whole CI time in the README
-     - 47 to 49 min a march run and 62 to 81 s an access run; the
-       whole CI run took 67 min, against the 30 min aimed at
+     - 47 to 51 min a march run and 55 to 78 s an access run; the
+       whole CI run took 66 min, against the 30 min aimed at
 
 3. Second reading
 =================
@@ -285,13 +286,13 @@ column extracted.
      - serious
      - DWL carries 32 access-device gates.
      - access.precharge_margin_ns, wordline low to PRE_b low, every corner
-     - 0.227 (ff_hot) to 0.535 (ss_cold) ns
+     - 0.229 (ff_hot) to 0.538 (ss_cold) ns
    * - F5
      - The IBIAS pin in sleep was read 4.8 ns after release.
      - moderate
      - The pin is read 0.7 ns before each release.
      - wake.ibias_sleep_eq_v and ibias_sleep_long_v, every corner
-     - 0.0023 (fs_hot) to 0.158 (ss_cold) V
+     - 0.0021 (fs_hot) to 0.158 (ss_cold, ibias_sleep_long_v) V
    * - F6
      - No write was checked under mismatch.
      - serious

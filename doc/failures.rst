@@ -421,10 +421,13 @@ trapezoidal method (run at ff_hot only) after 216 ns, and the step cap with
 the truncation tolerance at fs_hot after 1237 ns. The runs at the other
 corners were ended at each stop and give no figure. Each stop named the
 host reference node. The march keeps the present settings. The wake bench
-ran with the relative tolerance of 2e-3 at all five corners without a stop,
-with the same bits, wake_ns at most 0.06 ns longer and each run 17 to 22 %
-shorter (``signoff sim`` of the wake bench, commit c66350b with the setting
-added), so that bench alone takes it.
+ran with the relative tolerance of 2e-3 at all five corners without a stop
+(``signoff sim`` of the wake bench, commit c66350b with the setting added),
+with the same bits and wake_ns at most 0.06 ns longer than in the whole CI
+run of commit 845ce62, so that bench alone takes it. In the whole CI run of
+commit 4051505 its runs took 14.3 to 15.3 min against 19 to 21 min in that
+of commit 845ce62, where the march, whose deck did not change, took 47 to
+51 against 58 to 62 min; the rest is the machine's speed on the day.
 
 9. Dummy wordline
 =================

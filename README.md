@@ -34,8 +34,9 @@ and Sheikholeslami, sections II and III).
 ## Results
 
 The table gives the worst figure of each row of the specification from the
-whole CI run of commit 845ce62 on a clean clone, 25 December 2026, which
-ended SIGNOFF OPEN on both configurations. The column of every macro bench is
+whole CI run of commit 4051505 on a clean clone, 25 December 2026, which
+ended SIGNOFF PASS on the column configuration and SIGNOFF OPEN on the
+macro configuration. The column of every macro bench is
 the flat extraction of the drawn `cb_column` (capacitance only), and every
 other block is a schematic with estimated wire loads, so signoff marks the
 rows "on the schematic".
@@ -50,7 +51,7 @@ rows "on the schematic".
 | `rsnm_sigma` | at most 150 mV | 14.27 mV | ff_hot | met, schematic |
 | goal: mean less 4 sigma | at least 60 mV | 135.4 mV | all corners | met, schematic |
 | `read_margin_gain` | at least 10 % | 6.38 % | sf_cold | out of reach, three recorded attempts |
-| `wake_time` | at most 20 ns | 18.49 ns | ss_cold | met, extracted column |
+| `wake_time` | at most 20 ns | 18.545 ns | ss_cold | met, extracted column |
 | `sleep_retention` | at most 0 bits | 0 bits | all five corners | met, extracted column |
 | `sleep_current` | at most 500 nA | 474.2 nA | ff_hot, inputs high | met, extracted column |
 | `read_current` | at most 300 uA | 267.3 uA | tt | met, extracted column |
@@ -71,8 +72,8 @@ butterfly of a schematic cell. The leak bench compares the extracted column
 with the conventional column, which stays a schematic with estimated wire
 loads, so the idle_leak_ratio sets drawn junctions against computed ones.
 
-`column_read` comes from `signoff run signoff/column.toml`, which judges the
-drawn column alone. Its bench writes and reads two extracted columns from
+`column_read` comes from `signoff run signoff/column.toml` in the same CI
+run, which judges the drawn column alone. Its bench writes and reads two extracted columns from
 their own precharge, pair and amplifier, with the drawn rail generator and
 with the wordline, SAE and the other control lines driven through
 standard-cell buffers. SAE rises 0.66 ns after the wordline at every
@@ -82,7 +83,7 @@ The configuration ends SIGNOFF PASS: DRC with the PDK's KLayout deck
 (0 errors), LVS (match) and extraction of both drawn cells, the row at
 0 bit errors at every corner, and the planted layout fault caught.
 
-In the same run (extracted), the drawn column is 5.6 by 70.3 um,
+In that run (extracted), the drawn column is 5.6 by 70.3 um,
 `cb_column.area_um2` = 393.6, with `cb_column.wiring_fF` = 55.3 of wiring
 capacitance, 8.5 fF on BL and 9.0 fF on BLB against the 9.6 fF estimated
 before. The rail generator is 79.3 by 27.3 um, `cb_railgen.area_um2` =
@@ -99,34 +100,36 @@ model, the logic's own bench and flow, and their planted faults) stand in
 ## Simulation cost
 
 The macro holds 3,737 PSP devices with its logic. The whole CI run above
-took 4925 s (82 minutes) on the 8 cores of this machine, and its runs used
-592 CPU-minutes. Its runs took the times below, on one core each (ngspice's
+took 3934 s (66 minutes) on the 8 cores of this machine, and its runs used
+474 CPU-minutes. Its runs took the times below, on one core each (ngspice's
 own totals).
 
 | Bench | Runs | Each | Total |
 |---|---|---|---|
-| march | 5 | 58 to 62 min | 302 min |
-| access | 85 | 75 to 112 s | 126 min |
-| wake | 5 | 19 to 21 min | 100 min |
-| pairleak | 5 | 4.3 to 4.5 min | 22 min |
-| power | 1 | 7.2 min | 7.2 min |
-| colread | 80 | 4 to 7 s | 6.8 min |
-| sleep | 1 | 91 s | 1.5 min |
+| march | 5 | 47 to 51 min | 243 min |
+| access | 85 | 55 to 78 s | 93 min |
+| wake | 5 | 14.3 to 15.3 min | 74 min |
+| pairleak | 5 | 3.4 to 3.6 min | 17 min |
+| power | 1 | 6.0 min | 6.0 min |
+| colwrite | 80 | 2 to 4 s | 3 min |
+| sleep | 1 | 67 s | 1.1 min |
+| colread (column configuration) | 5 | 2.6 to 3.1 s | 0.2 min |
 
 The march sets the length of the run: it cannot lose cycles without losing a
 case, and it starts first, while the wake bench waits for the access samples
 because signoff takes the rows in the order of the limits. The last two wake
-runs start only when march runs end, so the run ends about 20 minutes after
+runs start only when march runs end, so the run ends about 15 minutes after
 the march.
 
-This is more than the 75 minutes that the project keeps the whole run under
-on 8 cores, and it misses the 30 minutes aimed at (design review, R10); it
-stays inside the 120-minute limit of CI. The same benches ran 22 to 29 %
-slower on this machine than in the whole run of 24 December, which took
-67 minutes for the same benches with the 31-cell logic (march 47 to
-49 min, access 62 to 81 s, wake 16 to 17 min, pairleak 3.7 to 3.9 min); the
-colread runs, whose netlist did not change, took 6.8 against 5.9 minutes in
-all. The gap is listed in `signoff/pending`.
+This is inside the 75 minutes that the project keeps the whole run under on
+8 cores and the 120-minute limit of CI, and it misses the 30 minutes aimed at
+(design review, R10). The whole run of commit 845ce62 on this machine took
+82 minutes, with the march at 58 to 62 min a run. The march deck did not
+change since, so most of the difference is the machine's speed on the day.
+The wake bench now runs at a relative tolerance of 2e-3, which took a fifth
+off the first 200 ns of the march in runs side by side (design failures,
+section 8.10); the march itself stopped under each faster setting tried. The gap to 30 minutes is listed in
+`signoff/pending`.
 
 ## Use
 
@@ -139,7 +142,7 @@ The typical write and read of the whole macro (the march bench at tt):
 
     make write-read
 
-It runs one march at tt and prints nothing until it ends, about 60 minutes
+It runs one march at tt and prints nothing until it ends, about 50 minutes
 later on this machine.
 
 Everything that CI runs, the unit tests and `signoff run` on every corner:
@@ -147,7 +150,7 @@ Everything that CI runs, the unit tests and `signoff run` on every corner:
     make test
 
 It builds the layout, runs the unit tests and the rule check of the column,
-then `signoff run` on both configurations, for about 82 minutes on the 8
+then `signoff run` on both configurations, for about 66 minutes on the 8
 cores of this machine.
 
 ## Layout of the repository
