@@ -176,9 +176,9 @@ the wide-metal spacing finds no violation.
 
 The rail generator is drawn by the same script. It measures 79.3 by 27.3 um
 (2164.9 um2), set by its three 25 by 25 um MIM capacitors, which cover the
-transistors, and carries 92.7 fF of wiring capacitance in the same run. MD and MDB form one
-row of 22 equal 5 um fingers with MD's two at the centre and a dummy at each
-end. MB, MS and MSB form one row of 45 equal 0.5 um fingers with MB at the
+transistors, and carries 92.7 fF of wiring capacitance in the same run. MD
+and MDB form one row of 22 equal 5 um fingers with MD's two at the centre
+and a dummy at each end. MB, MS and MSB form one row of 45 equal 0.5 um fingers with MB at the
 centre, MS's four placed symmetrically about it, and a dummy at each end.
 The PDK's rule deck finds no error, LVS matches 22 devices and 7 ports, and
 the project's own rule check finds no violation. The column sign-off reads

@@ -49,8 +49,8 @@ that covers it.
        through the low phase after release.
      - wake.rail_eq_e0_v, rail_eq_e1_v, rail_long_e0_v, rail_long_e1_v;
        power.boost_active_v
-     - wake.rail_eq_e0_v 0 at every corner, since the first wake-up now
-       starts from RAIL at 0 V; rail_eq_e1_v 0.481 (ss_cold) to 0.868
+     - wake.rail_eq_e0_v below 0.3 mV at every corner, since the first
+       wake-up now starts from RAIL at 0 V; rail_eq_e1_v 0.481 (ss_cold) to 0.868
        (ff_hot); rail_long_e0_v 0.560 (ss_cold) to 0.882 (ff_hot);
        power.boost_active_v 0.0005 (tt)
    * - R3

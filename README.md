@@ -73,15 +73,19 @@ with the conventional column, which stays a schematic with estimated wire
 loads, so the idle_leak_ratio sets drawn junctions against computed ones.
 
 `column_read` comes from `signoff run signoff/column.toml` in the same CI
-run, which judges the drawn column alone. Its bench writes and reads two extracted columns from
-their own precharge, pair and amplifier, with the drawn rail generator and
-with the wordline, SAE and the other control lines driven through
-standard-cell buffers. SAE rises 0.66 ns after the wordline at every
-corner, the shortest delay of the macro's sense chain at any corner, and
-the lines are split by 705 mV (ss_cold) to 1196 mV (ff_hot) when it rises.
-The configuration ends SIGNOFF PASS: DRC with the PDK's KLayout deck
-(0 errors), LVS (match) and extraction of both drawn cells, the row at
-0 bit errors at every corner, and the planted layout fault caught.
+run, which judges the drawn column alone. Its bench writes and reads two
+extracted columns from their own precharge, pair and amplifier, with the
+drawn rail generator and with the wordline, SAE and the other control lines
+driven through standard-cell buffers. SAE rises 0.66 ns after the wordline
+at every corner, the shortest delay of the macro's sense chain at any
+corner. The lines are split by 705 mV (ss_cold) to 1196 mV (ff_hot) when it
+rises, against 859 mV (sf_cold) to 1161 mV (ff_hot) in column 0 of the
+access bench of the macro, so the bench reads on less split than the macro
+at the slow corners and on about the same at tt and ff_hot. Its wordline is
+one buffer driving two columns, a faster edge than the macro's wordline
+driver on sixteen. The configuration ends SIGNOFF PASS: DRC with the PDK's
+KLayout deck (0 errors), LVS (match) and extraction of both drawn cells, the
+row at 0 bit errors at every corner, and the planted layout fault caught.
 
 In that run (extracted), the drawn column is 5.6 by 70.3 um,
 `cb_column.area_um2` = 393.6, with `cb_column.wiring_fF` = 55.3 of wiring
@@ -128,8 +132,8 @@ This is inside the 75 minutes that the project keeps the whole run under on
 change since, so most of the difference is the machine's speed on the day.
 The wake bench now runs at a relative tolerance of 2e-3, which took a fifth
 off the first 200 ns of the march in runs side by side (design failures,
-section 8.10); the march itself stopped under each faster setting tried. The gap to 30 minutes is listed in
-`signoff/pending`.
+section 8.10); the march itself stopped under each faster setting tried.
+The gap to 30 minutes is listed in `signoff/pending`.
 
 ## Use
 
