@@ -11,9 +11,9 @@ RTL       := $(wildcard rtl/*.sv)
 PROGRAMS  := $(wildcard benches/programs/*.txt)
 STIMULI   := $(patsubst benches/programs/%.txt,$(BUILD)/stimulus/%.spice,$(PROGRAMS))
 
-.PHONY: all netlists logic stimulus macro layout plot-layout check rules write-read test sweep clean
+.PHONY: all netlists logic flow stimulus macro layout plot-layout check rules write-read test sweep clean
 
-all: netlists logic stimulus macro layout
+all: netlists logic flow stimulus macro layout
 
 # ---------------------------------------------------------------------------
 # Leaf netlists from the xschem schematics
@@ -38,6 +38,32 @@ $(BUILD)/logic/cb_logic.v $(BUILD)/logic/cb_inreg.v &: $(RTL) synth/synth.tcl
 
 $(BUILD)/logic/%.spice: $(BUILD)/logic/%.v synth/to_spice.tcl
 	tclsh synth/to_spice.tcl $* $< $@
+
+# ---------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow
+# ---------------------------------------------------------------------------
+
+# ORFS places and routes the Yosys netlist of cb_logic, one stage at a time
+# on FLOW_CORES threads. Each run starts from an empty work folder, as ORFS
+# does not see a change of its configuration. The macro takes cb_logic from
+# the routed netlist with the cells that the flow added; the fill cells have
+# no devices and are left out of it.
+FLOW_WORK    := $(BUILD)/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/cb_logic/base
+FLOW_CORES   ?= 2
+FLOW_INPUTS  := flow/config.mk flow/cb_logic.sdc flow/tracks.tcl flow/clock.tcl flow/corners.tcl
+
+flow: $(FLOW_RESULTS)/6_final.v
+
+$(FLOW_RESULTS)/6_final.v: $(BUILD)/logic/cb_logic.v $(FLOW_INPUTS)
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK)) \
+	    NUM_CORES=$(FLOW_CORES) > $(FLOW_WORK)/flow.log 2>&1 || { tail -20 $(FLOW_WORK)/flow.log; exit 1; }
+	@test -s $@ || { echo "the flow wrote no $@: see $(FLOW_WORK)/flow.log"; exit 1; }
+
+$(BUILD)/logic/cb_logic.spice: $(FLOW_RESULTS)/6_final.v synth/to_spice.tcl
+	tclsh synth/to_spice.tcl cb_logic $< $@
 
 # ---------------------------------------------------------------------------
 # Bench stimulus and the generated top level
@@ -111,3 +137,28 @@ sweep: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------------------
+# Conventional variant and datasheet plots, outside CI
+# ---------------------------------------------------------------------------
+
+.PHONY: conventional plots
+
+CONVENTIONAL_OUT ?= $(BUILD)/signoff/conventional
+ACCESS_VALUES    ?= $(BUILD)/signoff/sram/spec/values.csv
+SLEEP_OUT        ?= $(BUILD)/sleep_temperature
+
+$(BUILD)/macro/cbsram16x16_conv.spice: scripts/macro.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/macro.tcl -conventional $@
+
+conventional: netlists logic stimulus macro $(BUILD)/macro/cbsram16x16_conv.spice
+	tclsh scripts/conventional.tcl $(BUILD)/conventional
+	signoff sim -j 3 --out $(CONVENTIONAL_OUT) --samples 0 --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
+	    tests/conventional.toml access power
+
+# ACCESS_RUN names the run that left ACCESS_VALUES and its netlist, for the
+# plot's title; it has no default.
+plots: sweep
+	tclsh scripts/plot_access.tcl $(ACCESS_VALUES) "$(ACCESS_RUN)"
+	tclsh scripts/plot_sleep.tcl $(SLEEP_OUT)

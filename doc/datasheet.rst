@@ -18,7 +18,23 @@ by an inverter chain reads the split, and an always-on latch holds DOUT. In
 sleep a PMOS header removes the periphery supply VDDP while the array stays
 on VDD with its bit lines floating.
 
-The column is drawn (section 5). Every macro figure in this datasheet is
+The blocks and the signals between them are shown below.
+
+::
+
+    CLK CE WE SLEEP A[3:0] DIN[15:0]
+         |
+    cb_logic (sequencer, always on)  -- PRE PRE_b PEN_b WLE SAE_EN WEN BOOST SLP READY
+    cb_inreg (A, DIN at CLK rise, VDDP) -- AQ[3:0] DINQ[15:0]
+         |
+    cb_decoder (predecoders, wordline drivers, dummy wordline DWL)  -- WL[15:0]
+    cb_sachain (WLE to SAE delay chain)                             -- SAE
+    cb_header (VDD to VDDP)      cb_railgen (RAIL, boost leg, MIM)  -- RAIL
+         |
+    16 x cb_column (cb_cond, 16 x cb_bitcell, cb_wdrv, cb_sense)   -- Q QB
+    16 x cb_dout (always-on output latch)                           -- DOUT[15:0]
+
+The column is drawn (section 9). Every macro figure in this datasheet is
 taken with the flat capacitance extraction of that column and with every
 other block as a schematic with estimated wire loads of 0.5 fF of wordline
 or control line per cell pitch. The RSNM bench draws the butterfly of a
@@ -30,9 +46,8 @@ schematic with estimated wire loads.
 =======
 
 The macro has the pins below. Inputs are registered at the rising edge of
-CLK, except that the release of SLEEP is sampled at the falling edge. An
-input must hold for 0.3 ns after the edge, the hold time at which the march
-bench moves every input. The setup time is not characterised yet.
+CLK, except that the release of SLEEP is sampled at the falling edge. Their
+setup and hold times are given in section 4.
 
 .. list-table::
    :header-rows: 1
@@ -90,6 +105,23 @@ only once the dummy wordline DWL is low, so precharge never overlaps a
 closing wordline. The low phase precharges the lines and returns their charge
 to RAIL.
 
+The diagram shows a read accepted at edge E, drawn to scale with the times
+of the tt corner in the model bench (section 7) and PRE_b's fall from the
+access bench. Inputs are valid from the setup time before E to the hold time
+after it, and PRE_b falls only after the dummy wordline DWL.
+
+::
+
+                  E                             F                             E+1
+    CLK   ________/-----------------------------\_____________________________/-
+    A CE  xx========xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx
+    PRE_b ____________/---------------------------------\_______________________
+    WLE   ____________/-----------------------------\___________________________
+    WL    ______________/-----------------------------\_________________________
+    SAE   __________________/-----------------------\___________________________
+    DOUT  ======================X===============================================
+                  |<- 2.31 ns ->|
+
 3.2 Sleep and wake-up
 ---------------------
 
@@ -103,54 +135,41 @@ The release of SLEEP is sampled at the falling edge. The boost leg of the
 rail generator then runs through the low phase, READY rises, and the first
 access is accepted at the next rising edge.
 
-4. Characteristics
-==================
+4. Timing
+=========
 
-The table gives the figures of the main benches. They come from the whole
-CI run of commit 4051505 named in the README, with the drawn column
-extracted and every other block a schematic; the RSNM rows draw the
-butterfly of a schematic cell at the line level of the extracted column.
+The input timing below holds at every corner. The setup time is taken from
+the PDK's slow Liberty (1.08 V, 125 C), where the register's flop needs at
+most 0.84 ns and the data multiplexer adds its delay; the clock buffer's
+delay is left as margin. No bench moves an input closer than 9.7 ns before
+an edge, so the setup time is not simulated. The hold time is the one at
+which the march bench moves every input at every corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 22 38
+   :widths: 40 20 40
 
    * - Parameter
-     - Condition
-     - Figure (range over the corners)
-   * - Read access, clock to DOUT
-     - five corners
-     - 1.78 (ff_hot) to 3.65 (ss_cold) ns
-   * - Wordline low to precharge on
-     - five corners
-     - 0.229 (ff_hot) to 0.538 (ss_cold) ns
-   * - Wake-up, SLEEP release to first valid DOUT
-     - five corners
-     - 16.6 (ff_hot) to 18.5 (ss_cold) ns
-   * - Sleep current into VDD and IBIAS
-     - ff_hot, inputs high, IBIAS off
-     - 474.2 nA (limit 500 nA)
-   * - Sleep current with IBIAS left on
-     - ff_hot, inputs high
-     - 5544 nA
-   * - Supply current, continuous reads
-     - tt, 100 MHz
-     - 267.3 uA
-   * - Read static noise margin, mismatch mean
-     - five corners, 30 samples
-     - 192.5 (fs_hot) to 253.5 mV
-   * - RSNM gain over a column precharged to VDD
-     - five corners
-     - 6.38 (sf_cold) to 10.77 (ff_hot) %
-   * - Pair trip time over release-to-wordline delay
-     - five corners
-     - 296 (ss_cold) to 1401 (ff_hot)
-   * - Idle line leakage over a column precharged to VDD
-     - ff_hot
-     - 0.738
-   * - RAIL one period after wake-up from 0 V
-     - five corners
-     - 0.481 (ss_cold) to 0.868 (ff_hot) V
+     - Figure
+     - Source
+   * - Setup of A, DIN, CE, WE before the CLK rising edge
+     - 1.0 ns
+     - PDK Liberty, not simulated
+   * - Hold of A, DIN, CE, WE after the CLK rising edge
+     - 0.3 ns
+     - march bench, five corners, extracted column
+   * - Read access, CLK rising edge to the last DOUT bit
+     - 1.78 to 3.65 ns
+     - access bench, five corners, extracted column, whole CI run of
+       commit fa612a4
+   * - Wake-up, SLEEP release to the first valid DOUT
+     - 16.6 to 18.5 ns
+     - wake bench, five corners, extracted column, same run
+
+5. Characteristics
+==================
+
+.. include:: characteristics.rst
 
 The pair trip figure is a lower bound. Where the split never reaches 100 mV,
 the bench's window ramp ends the measure at 290 ns.
@@ -160,13 +179,286 @@ slow and cold, fast and hot at 1.08 V, and each process corner with the
 opposite passives. No block stops working there. The crossings document
 gives the table.
 
-5. Layout
+The first plot gives the read access at each corner, the nominal run and
+its sixteen mismatch samples, from the whole CI run of commit fa612a4
+(extracted column). The row is judged on the nominal runs; the slowest
+sample takes 3.731 ns at ss_cold.
+
+.. image:: plots/access_time.png
+   :width: 500
+
+The second plot gives the sleep current against temperature at ff_hot and
+tt (``make plots``, sleep bench at 0, 25, 50 and 70 C, commit d9aa62c,
+extracted column). At tt below 50 C the current has not settled inside the
+bench's window, which the two windows drawn show, so those points are not
+settled figures.
+
+.. image:: plots/sleep_current.png
+   :width: 500
+
+6. Comparison with the conventional column
+==========================================
+
+The conventional column has the same cells, sense amplifier and write
+driver, and precharges its lines to VDD through a PMOS pair and equaliser,
+with no rail and no pair. It runs on the same benches.
+
+The RSNM bench draws the butterfly of the cell at the macro's line level
+and at VDD, and the gain in section 5 is their ratio. The plot below sweeps
+the line level from 0.3 V to VDD at each corner (``make sweep``, schematic
+cell). The margin peaks at 0.55 V (ss_cold, sf_cold) to 0.80 V (ff_hot), and
+only ff_hot gains 10 % or more, from 0.75 to 0.90 V.
+
+.. image:: plots/rsnm_sweep.png
+   :width: 500
+
+The leak bench sets the idle line leakage of the drawn column at its
+lowered precharge against the conventional column's at VDD (section 5).
+
+``make conventional`` runs the macro's access and power benches on a
+variant with the conventional column in all sixteen places, without the
+rail generator and the pair's drivers, nominal devices only. The table gives
+its run of 25 December 2026 on commit a387f7b (schematic conventional
+column, schematic periphery) beside the macro's figures from the whole CI
+run of commit fa612a4 (extracted column). No run failed or stopped, and the
+variant read every bit at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Read access, conventional (ns)
+     - 2.308
+     - 3.539
+     - 1.736
+     - 2.745
+     - 3.027
+   * - Read access, lowered precharge (ns)
+     - 2.350
+     - 3.645
+     - 1.776
+     - 2.836
+     - 3.096
+   * - Supply current, conventional (uA)
+     - 218.8
+     - 194.1
+     - 249.7
+     - 194.8
+     - 196.0
+   * - Split at SAE, conventional (mV)
+     - 1230
+     - 1072
+     - 1357
+     - 1048
+     - 1113
+
+The conventional variant reads 1.8 to 3.2 % faster and draws 218.8 uA at
+tt against 267.3 uA. Part of both differences is the netlist, since its
+column is a schematic with estimated wire loads while the macro's is
+extracted, and part is the rail generator's 20 uA sink and the pair, which
+the conventional column does without. No run of the macro on its schematic
+column was made to separate the two.
+
+7. Model
+========
+
+``model/cbsram16x16.sv`` is a real-number SystemVerilog model of the macro
+with its pins and a real supply current I_VDD. It contains the sequencer and
+input register RTL and a behavioural array. The sequencer's outputs reach
+the array one clock-to-WLE delay after the edge, the wordline opens one
+decoder delay after WLE, SAE rises one chain delay after WLE, and DOUT takes
+the word one amplifier-and-latch delay after SAE. Read access is therefore
+
+    t_access = t_clk_wle + max(t_wle_wl + t_split, t_chain) + t_sae_dout
+
+Stored data becomes unknown (X) after an access that breaks a timing rule:
+SAE before the lines have split, a wordline open while precharge is on, two
+wordlines at once, the registered address or data moving under an open
+wordline, a write shorter than t_write, a setup or hold violation, sleep
+entry before an access has finished, a wordline before VDDP is up, or IBIAS
+missing at an accepted read. Each rule prints a line when it fires. In
+sleep the words are kept and DOUT holds. I_VDD is the sum of the parts'
+sleep leakage in sleep, and the charge of each read spread over its cycle
+when awake; the idle awake current and the write current are not modelled.
+
+The parameters come from block runs at the same corner, made by the model
+bench in CI through the corner's models and the same netlists as the macro
+(the extracted column, every other block a schematic). The table lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Parameter
+     - Meaning
+     - Block run
+   * - t_clk_wle, t_clk_wle_fall
+     - CLK pin to WLE, rising and falling
+     - control: clock buffer, routed sequencer, input register, decoder,
+       sense chain with sixteen amplifiers
+   * - t_wle_wl, t_wle_wl_fall
+     - WLE to the wordline, 32 access gates
+     - control
+   * - t_chain
+     - WLE to SAE
+     - control
+   * - t_split
+     - wordline to a 100 mV split, worst data
+     - column: two extracted columns with the rail generator
+   * - t_sae_dout
+     - SAE to DOUT, 20 fF and one buffer
+     - column, with two output latches
+   * - t_write
+     - wordline to the cell's turn-over in a write
+     - column
+   * - t_vddp
+     - SLP low to VDDP at 95 % of VDD
+     - wake: header and 1 pF of periphery
+   * - i_sleep
+     - sleep current, sum of the parts with VDDP at ground
+     - sleep: one column, two latches, logic, header, rail generator, decoder
+   * - q_read
+     - charge of one read from VDD
+     - control and column
+   * - t_setup, t_hold
+     - input timing
+     - section 4
+
+The wake run also gives the rail's recovery after the boost, 4.6 to 7.8 ns
+in the whole CI run of commit fa612a4 (schematic rail generator).
+At ff_hot that is longer than the 5 ns boost, yet the wake bench reads every
+bit, because the pair restores the high line from any precharge level, so the
+model takes no rule from it.
+
+The model bench then runs the model's timed read, the same sequence as the
+access bench, and the macro's own access bench at the same corner. The model
+takes no figure from that macro run. The table gives its figures in the
+whole CI run of commit fa612a4 (model against extracted column with
+schematic periphery).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Read access, model (ns)
+     - 2.307
+     - 3.547
+     - 1.737
+     - 2.752
+     - 3.021
+   * - Read access, transistors (ns)
+     - 2.350
+     - 3.645
+     - 1.776
+     - 2.837
+     - 3.096
+   * - Difference (%)
+     - 1.8
+     - 2.7
+     - 2.2
+     - 3.0
+     - 2.4
+   * - Wake-up, model (ns)
+     - 17.11
+     - 18.35
+     - 16.54
+     - 17.55
+     - 17.82
+   * - Sleep current, model (nA)
+     - 14.4
+     - 1.1
+     - 456.2
+     - 9.3
+     - 63.3
+   * - Read current at 100 MHz, model (uA)
+     - 284.1
+     - 243.4
+     - 331.1
+     - 251.0
+     - 254.9
+
+The model's access is within 3 % of the transistors at every corner,
+against the 15 % the specification allows. Its sleep current at ff_hot is
+456.2 nA against 474.2 nA in the sleep bench, and its read current at tt
+284.1 uA against 267.3 uA in the power bench, in the same run. The model
+also reads both words of its timed read at every corner (row model_read),
+which the planted circuit fault breaks: with the sense chain's delayed input
+wired to WLE, SAE rises 0.25 ns after WLE at tt, before the wordline, and
+the model's read counts 323 bit errors and rule lines at every corner (the
+fault's runs in the same CI run).
+
+8. Logic and its flow
+=====================
+
+The sequencer cb_logic has a self-checking Icarus testbench around the
+model, so the RTL drives the model's array. It runs 4756 cycles of random
+reads, writes and idle cycles with a fixed seed against a scoreboard of the
+sixteen words, with 140 sleep entries at ten phases of the cycle (SLEEP
+rising at the hold limit after an accepted access and later, released just
+after a rising and just after a falling edge). It checks that no access is
+accepted while READY is low, that data survive sleep and that DOUT holds
+through it. It counts every mismatch and every rule line of the model as a
+failure and finds none. The planted logic fault (precharge no longer waiting
+for DWL) gives 7660 failures in its run in the whole CI run of commit
+fa612a4.
+
+The reset test drives SLEEP high with CLK low and never a clock edge, and
+checks that every output of cb_logic is then 0 or 1 at its sleep value. It
+runs on the RTL from each of the 64 power-up states of the sequencer's six
+flops and from all X, and on the flow's routed netlist with the PDK's cell
+models, whose flops start at X, each with CE, WE and DWL held at every
+combination of 0 and 1. No output is unknown.
+
+The stock ORFS flow of the ihp-sg13g2 platform places and routes the Yosys
+netlist of cb_logic with fill cells only, no decap, at the slow and fast
+Liberty corners with a 5 % derate and a 10 ns clock. The clock net is left
+without a tree: CLK drives five pins and the clock inverter three, within
+the cells' fanout limit of 8. A tree built on it added three buffers and
+two inverter copies, and 12.5 nA of sleep current at ff_hot in the sleep
+bench on that netlist (a run outside CI, extracted column, design
+failures, section 12.4). The ports stay unbuffered for the same reason. The table
+gives the flow's figures from the whole CI run of commit fa612a4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Routing, antenna, slew, capacitance and fanout violations
+     - 0
+   * - Worst slack at the slow corner (setup and hold)
+     - 0.380 ns
+   * - Worst slack at the fast corner (setup and hold)
+     - 0.151 ns (hold, CLK to CLEAR)
+   * - Cells of the routed netlist
+     - 23 logic cells, 303 fill cells
+   * - Core
+     - 68 um square at 10 % utilisation, set by the platform's power grid
+
+The macro benches simulate the routed netlist, which holds the same 23
+cells as the Yosys netlist, so the sleep current of the macro stays at
+474.2 nA at ff_hot.
+
+9. Layout
 =========
 
 The column of sixteen cells, bit-line conditioning, sense amplifier and
 write driver is drawn by one Magic script from plain paint. It measures
 5.6 by 70.3 um (393.6 um2) and, extracted in the column sign-off of the CI
-run of commit 4051505, carries 55.3 fF of wiring capacitance, 8.5 fF
+run of commit fa612a4, carries 55.3 fF of wiring capacitance, 8.5 fF
 of it on BL and 9.0 fF on BLB. The PDK's KLayout rule deck finds no error,
 LVS matches 122 devices and 28 ports, and the project's own check of LU.b and
 the wide-metal spacing finds no violation.
@@ -188,8 +480,31 @@ its schematic.
 .. image:: plots/cb_railgen.png
    :width: 400
 
-6. Open items
-=============
+10. Open items
+==============
 
-The rows not met and the parts not yet built are listed in signoff/pending,
-which CI prints with each run.
+The rows not met are listed in signoff/pending, which CI prints with each
+run. They are the three below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 56
+
+   * - Row
+     - Worst figure
+     - Reason
+   * - RSNM gain over the conventional column, at least 10 %
+     - 6.38 % (sf_cold)
+     - Out of reach within the architecture after three recorded attempts
+       (design failures, section 6). At 1.08 V and 0 C the access device sits
+       near threshold at both line levels, so lowering the lines gains little.
+   * - Read access at most 3 ns (stretch)
+     - 3.65 ns (ss_cold)
+     - At ss_cold the clock to WLE takes 1.00 ns, the sense chain 1.61 ns
+       and the amplifier with the output latch 0.93 ns (model bench, whole
+       CI run of commit fa612a4, extracted column). The chain keeps 0.59 ns
+       (ff_hot) to 0.89 ns past the wordline and split.
+   * - Idle line leakage at most half the conventional column's (stretch)
+     - 0.738 (ff_hot)
+     - At ff_hot the lines sit at 0.887 V, 0.67 of VDD (leak bench, same
+       run, extracted column), so they lose only part of their drain bias.

@@ -54,8 +54,8 @@ that covers it.
        (ff_hot); rail_long_e0_v 0.560 (ss_cold) to 0.882 (ff_hot);
        power.boost_active_v 0.0005 (tt)
    * - R3
-     - At ss_cold VDD is below 2 |Vtp|, so PMOS switches alone cannot pass
-       RAIL and the old split survives precharge. Precharge also overlapped
+     - At ss_cold VDD is below twice the PMOS threshold, so PMOS switches
+       alone cannot pass RAIL and the old split survives precharge. Precharge also overlapped
        the closing wordline.
      - serious
      - NMOS devices on PRE in parallel with MP1, MP2 and MEQ. PRE_b falls
@@ -98,11 +98,10 @@ that covers it.
      - Decap fill of the stock flow adds gate leakage to the always-on
        logic in sleep and breaks the kit's DRC.
      - serious
-     - No decap cells in the logic. The macro simulates the synthesised
-       netlist of the logic.
-     - sleep.i_sleep_na at ff_hot with the synthesised netlist; the flow's
-       own rows are not built yet
-     - sleep.i_sleep_na 474.2 (ff_hot, worst input state)
+     - The stock flow places and routes the sequencer with fill cells only
+       and no clock tree, and the macro simulates its routed netlist.
+     - sleep.i_sleep_na at ff_hot with the routed netlist; flow.violations
+     - sleep.i_sleep_na 474.2 (ff_hot, worst input state); 0 violations
    * - R8
      - DOUT driven from VDDP sags through mid-rail in sleep and loses a
        word read just before SLEEP.

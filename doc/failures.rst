@@ -1,6 +1,6 @@
-==========================
+===========================
 cbsram16x16 design failures
-==========================
+===========================
 
 Each entry is a failure met while the first cut was designed, with its cause
 and the fix now in the design. Figures are schematic figures from the block
@@ -389,7 +389,7 @@ The old bench stays in the macro configuration as ``colwrite``, which holds
 ``write_mismatch`` and the planted output-latch fault.
 
 8.10 Faster settings that stopped the march
-------------------------------------------
+-------------------------------------------
 
 The march and the wake bench set the length of the whole CI run, and
 ngspice spends about nine tenths of their time in device evaluation, about
@@ -529,3 +529,56 @@ alone draw 127 nA at ff_hot in the sleep state with CE and WE high (an
 operating point of cb_logic alone, outside the project). Going lower needs
 the sequencer's access toggles moved onto VDDP with a reset that holds
 while VDDP ramps, which is not built.
+
+12. Model and logic flow
+========================
+
+12.1 Rail recovery as a model rule
+----------------------------------
+
+The model first made the first read after a wake-up unknown when SAE came
+before RAIL was back within 20 mV of its level. The wake block run gives
+that recovery 7.8 ns after the boost at ff_hot, longer than the 5 ns boost,
+and the model then read X at ff_hot while the macro's wake bench reads every
+bit at every corner. The lines precharge to whatever RAIL holds and the pair
+restores the high line from there, so a low rail costs split, not data. The
+rule is removed and the recovery time is printed as a block figure
+(``signoff sim signoff/sram.toml model``, five corners).
+
+12.2 Sleep entry against the model's rules
+------------------------------------------
+
+The model's first rules made a word unknown whenever SLP rose under an open
+wordline, or the registered address or data moved under one. With SLEEP
+raised just after an accepted access, the sleep clear sets SLP at the
+falling edge while the wordline is still closing (0.8 ns at the budget
+delays of the architecture), and the logic bench counted 860 failures on
+the unchanged sequencer (a run on those budget parameters, outside CI). The access has
+finished by then (the write had its overlap, the read fired SAE), and SLP
+clamps every wordline as the clear moves the registers, which the macro's
+wake bench shows with no bit lost after such an entry. The rules now lose
+only an access that has not finished, and ignore the moves that the sleep
+clear makes.
+
+12.3 Input timing checks at their exact limit
+---------------------------------------------
+
+The model's hold check fired on inputs that change exactly 0.3 ns after the
+edge, as every macro bench moves them, because the difference of two real
+times fell a few femtoseconds short of the limit. The setup and hold checks
+now allow one step of the time precision (1 ps).
+
+12.4 Clock tree of the sequencer
+--------------------------------
+
+With a clock tree, the stock flow put a root and two leaf buffers on the six
+flops and copied the clock inverter twice, and the macro drew 486.7 nA in
+sleep at ff_hot against 474.2 nA, and read in 2.503 ns at tt against
+2.350 ns (``signoff sim`` of the sleep and access benches on that netlist,
+extracted column, outside CI). The tree builder also followed the clock into the sleep clear and
+stopped with a crash at the inverter whose only load is the CLEAR port. The
+flow now skips the clock net (every clock pin is within the cells' fanout
+limit) and keeps the clock inverter whole. Timing-driven placement removed
+the READY buffer, which left an assign in the netlist, and added four
+buffers, so it is off.
+

@@ -9,6 +9,12 @@ set out     [file join $root build sweep]
 set plot    [file join $root doc plots rsnm_sweep.png]
 set minimum_gain 10.0
 
+proc fail {message} {
+    puts stderr "sweep: $message"
+    exit 1
+}
+source [file join $root scripts plotting.tcl]
+
 cd $root
 
 # ----------------------------------------------------------------------------
@@ -91,9 +97,13 @@ foreach corner $corners {
 # ----------------------------------------------------------------------------
 # Plot
 # ----------------------------------------------------------------------------
+set run [run_name $root]
+set title "RSNM against line level, schematic cell\\nmake sweep (blk_sweep of tests/blocks.toml), $run"
+
 set script [join [list \
-    "set terminal png size 640,420 noenhanced" \
+    "set terminal png size 640,420 noenhanced font ',10'" \
     "set output '$plot'" \
+    "set title \"$title\"" \
     "set xlabel 'bit-line level (V)'" \
     "set ylabel 'RSNM (mV)'" \
     "set key bottom right" \

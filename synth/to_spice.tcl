@@ -107,7 +107,7 @@ proc unescape {name} {
 proc net {} {
     set token [next]
     if {[regexp {^[0-9]+'} $token] || $token eq "\{"} {
-        fail "constant or concatenation '$token' in a pin connection"
+        fail "constant or concatenation '$token' in a connection"
     }
     set name [unescape $token]
     if {[peek] eq "\["} {
@@ -133,6 +133,7 @@ while {[next] ne ";"} {}
 array set width {}
 array set direction {}
 set instances {}
+set joins     {}
 
 while {[set keyword [next]] ne "endmodule"} {
     if {$keyword eq ""} {
@@ -160,7 +161,11 @@ while {[set keyword [next]] ne "endmodule"} {
             }
         }
         assign {
-            fail "assign statement in the netlist: synthesis must buffer it"
+            set left [net]
+            expect =
+            set right [net]
+            expect ";"
+            lappend joins [list $left $right]
         }
         default {
             set type     $keyword
@@ -237,6 +242,39 @@ foreach port $ports {
 }
 
 # ----------------------------------------------------------------------------
+# Nets joined by assign statements
+# ----------------------------------------------------------------------------
+
+# The flow writes an assign where it has removed a buffer before an output.
+# Both sides become one node, named after the port if one side is a port.
+# Two ports joined in this way would need a buffer between them.
+array set same {}
+proc joined {bit} {
+    global same
+    while {[info exists same($bit)]} {
+        set bit $same($bit)
+    }
+    return $bit
+}
+
+foreach pair $joins {
+    lassign $pair left right
+    set left  [joined $left]
+    set right [joined $right]
+    if {$left eq $right} continue
+    set leftport  [expr {[lsearch -exact $modulebits $left] >= 0}]
+    set rightport [expr {[lsearch -exact $modulebits $right] >= 0}]
+    if {$leftport && $rightport} {
+        fail "ports $left and $right are joined by an assign statement: the flow must buffer them"
+    }
+    if {$leftport} {
+        set same($right) $left
+    } else {
+        set same($left) $right
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Internal nets: legal SPICE names, one driver each
 # ----------------------------------------------------------------------------
 
@@ -297,6 +335,9 @@ foreach item $instances {
         set bit ""
         if {[dict exists $connections $pin]} {
             set bit [dict get $connections $pin]
+        }
+        if {$bit ne ""} {
+            set bit [joined $bit]
         }
         if {$bit eq ""} {
             if {$pindir($type,$pin) eq "input"} {

@@ -34,7 +34,7 @@ and Sheikholeslami, sections II and III).
 ## Results
 
 The table gives the worst figure of each row of the specification from the
-whole CI run of commit 4051505 on a clean clone, 25 December 2026, which
+whole CI run of commit fa612a4 on a clean clone, 25 December 2026, which
 ended SIGNOFF PASS on the column configuration and SIGNOFF OPEN on the
 macro configuration. The column of every macro bench is
 the flat extraction of the drawn `cb_column` (capacitance only), and every
@@ -58,12 +58,13 @@ rows "on the schematic".
 | `pair_leak` | at least 1 x | 295.8 x | ss_cold | met, extracted column |
 | `write_mismatch` (project row) | at most 0 bits | 0 bits | 80 samples | met, extracted column |
 | `column_read` (drawn column) | at most 0 bits | 0 bits | all five corners | met, extracted column and rail generator |
-| `model_agreement` | at most 15 % | none | - | not built |
-| `logic_bench` | at most 0 errors | none | - | not built |
-| `logic_reset` | at most 0 outputs | none | - | not built |
-| `flow_violations` | at most 0 violations | none | - | not built |
-| `flow_slack_slow` | at least 0 ns | none | - | not built |
-| `flow_slack_fast` | at least 0 ns | none | - | not built |
+| `model_agreement` | at most 15 % | 2.98 % | sf_cold | met, model against extracted column |
+| `model_read` (project row) | at most 0 bits | 0 bits | all five corners | met, model |
+| `logic_bench` | at most 0 errors | 0 errors | Icarus, RTL | met |
+| `logic_reset` | at most 0 outputs | 0 outputs | Icarus, RTL and flow netlist | met |
+| `flow_violations` | at most 0 violations | 0 | ORFS, sg13g2_stdcell | met |
+| `flow_slack_slow` | at least 0 ns | 0.380 ns | slow Liberty, 5 % derate | met |
+| `flow_slack_fast` | at least 0 ns | 0.151 ns | fast Liberty, 5 % derate | met |
 | `read_access_3ns` | at most 3 ns | 3.645 ns | ss_cold | missed (stretch) |
 | `idle_leak_ratio` | at most 0.5 x | 0.738 x | ff_hot | missed (stretch) |
 
@@ -97,48 +98,62 @@ the wide-metal spacing finds no violation in either cell. The pictures are
 `doc/plots/cb_column.png` and `doc/plots/cb_railgen.png`. The macro
 benches still take the rail generator's schematic.
 
-Rows that are not met and the parts of the specification not built yet (the
-model, the logic's own bench and flow, and their planted faults) stand in
-`signoff/pending`, which CI prints with each run.
+The model takes its parameters from block runs at each corner (the
+extracted column with the rail generator, amplifier and output latch, the
+control path, the header and rail at wake-up, and the sleep leakage of each
+part) and is held against the macro's own timed read at the same corner.
+The sequencer is placed and routed by the stock ORFS flow of
+`sg13g2_stdcell` with fill cells only, and the macro benches simulate its
+routed netlist. All four planted faults were caught in the same run: the
+output latch's set gate (write_mismatch), the short sense chain
+(model_read), precharge that no longer waits for the dummy wordline
+(logic_bench) and the column's missing via (LVS). The datasheet gives the
+model, the flow and the comparison with the conventional column.
+
+Rows that are not met stand in `signoff/pending`, which CI prints with each
+run.
 
 ## Simulation cost
 
 The macro holds 3,737 PSP devices with its logic. The whole CI run above
-took 3934 s (66 minutes) on the 8 cores of this machine, and its runs used
-474 CPU-minutes. Its runs took the times below, on one core each (ngspice's
-own totals).
+took 4963 s (83 minutes) on the 8 cores of this machine, and its runs used
+573 CPU-minutes. Its runs took the times below, on one core each (ngspice's
+own totals, and the wall time of the model's command).
 
 | Bench | Runs | Each | Total |
 |---|---|---|---|
-| march | 5 | 47 to 51 min | 243 min |
-| access | 85 | 55 to 78 s | 93 min |
-| wake | 5 | 14.3 to 15.3 min | 74 min |
-| pairleak | 5 | 3.4 to 3.6 min | 17 min |
-| power | 1 | 6.0 min | 6.0 min |
-| colwrite | 80 | 2 to 4 s | 3 min |
-| sleep | 1 | 67 s | 1.1 min |
-| colread (column configuration) | 5 | 2.6 to 3.1 s | 0.2 min |
+| march | 5 | 53 to 58 min | 278 min |
+| access | 85 | 70 to 90 s | 113 min |
+| wake | 5 | 18.5 to 19.9 min | 96 min |
+| pairleak | 5 | 4.5 to 4.8 min | 23 min |
+| model | 5 | 2.2 to 2.5 min | 11 min |
+| power | 1 | 7.6 min | 7.6 min |
+| colwrite | 80 | 4 to 8 s | 7.5 min |
+| sleep | 1 | 93 s | 1.5 min |
+| colread (column configuration) | 5 | 3.7 to 5.5 s | 0.4 min |
 
 The march sets the length of the run: it cannot lose cycles without losing a
 case, and it starts first, while the wake bench waits for the access samples
 because signoff takes the rows in the order of the limits. The last two wake
-runs start only when march runs end, so the run ends about 15 minutes after
-the march.
+runs start only when march runs end. The planted faults then take 6.3
+minutes, most of it the short-chain fault's five model runs, which signoff
+runs two at a time.
 
-This is inside the 75 minutes that the project keeps the whole run under on
-8 cores and the 120-minute limit of CI, and it misses the 30 minutes aimed at
-(design review, R10). The whole run of commit 845ce62 on this machine took
-82 minutes, with the march at 58 to 62 min a run. The march deck did not
-change since, so most of the difference is the machine's speed on the day.
-The wake bench now runs at a relative tolerance of 2e-3, which took a fifth
-off the first 200 ns of the march in runs side by side (design failures,
-section 8.10); the march itself stopped under each faster setting tried.
-The gap to 30 minutes is listed in `signoff/pending`.
+This is inside the 120-minute limit of CI and over the 75 minutes that the
+project keeps the whole run under on 8 cores, and it misses the 30 minutes
+aimed at (design review, R10). The same benches ran about a fifth slower
+than in the 66-minute run of commit 4051505: the march deck
+did not change and took 53 to 58 min a run against 47 to 51. At today's
+speed the 573 CPU-minutes alone need 72 minutes on 8 cores, so the run is
+bound by its work, not by the order of the runs. On the speed of the
+earlier run the same work takes about 68 minutes. The gap is listed in
+`signoff/pending`.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, besides ngspice, xschem, Yosys, Magic, KLayout and Tcl. Only a run whose last line
+machines, besides ngspice, xschem, Yosys, OpenROAD with its flow scripts
+(ORFS, at `FLOW_HOME`), Icarus Verilog, Magic, KLayout and Tcl. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
 on the list of open items, `signoff/pending`.
 
@@ -153,9 +168,19 @@ Everything that CI runs, the unit tests and `signoff run` on every corner:
 
     make test
 
-It builds the layout, runs the unit tests and the rule check of the column,
-then `signoff run` on both configurations, for about 66 minutes on the 8
-cores of this machine.
+It builds the netlists, the sequencer through its flow and the layout, runs
+the unit tests and the rule check of the column, then `signoff run` on both
+configurations, for 66 to 83 minutes on the 8 cores of this machine.
+
+The stimulus programs set the stored data on the node names of the
+extracted column, so `signoff sim ... --schematic`, which puts the column's
+schematic in its place, starts every cell without data and without a
+warning; use the extracted column for any bench with stored data.
+
+Two longer runs stay outside CI and record their results in the datasheet:
+`make conventional` runs the access and power benches on a variant of the
+macro with the conventional column at the five corners, and `make plots`
+redraws the datasheet's plots.
 
 ## Layout of the repository
 
@@ -165,8 +190,10 @@ cores of this machine.
 | `spice/` | the levels above the leaves; `cb_column*.spice` and `cbsram16x16.spice` are written by `scripts/` |
 | `rtl/` | sequencer and input register in SystemVerilog |
 | `synth/` | Yosys script and the gate-netlist-to-SPICE writer |
-| `benches/` | ngspice testbenches, their stimulus programs and shared parts |
-| `scripts/` | Tcl generators of the stimulus, the columns and the top level; the RSNM sweep |
+| `benches/` | ngspice testbenches, their stimulus programs and shared parts; the model's block runs and Icarus benches, the logic's bench and reset test, the flow's report reader |
+| `scripts/` | Tcl generators of the stimulus, the columns and the top level; the RSNM sweep, the conventional variant, the plots and the datasheet's tables |
+| `model/` | real-number SystemVerilog model of the macro |
+| `flow/` | ORFS configuration, constraints and hooks of the sequencer's flow |
 | `layout/` | Magic script of the drawn column, the own LU.b and wide-metal check, the layout picture script |
 | `signoff/` | sign-off configurations of the macro and the drawn column, the locked limits and the open items |
 | `tests/` | unit tests of the generators, the butterfly measure and the rule check, their inputs, the planted faults, and the block testbench configurations |
