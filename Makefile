@@ -11,7 +11,7 @@ RTL       := $(wildcard rtl/*.sv)
 PROGRAMS  := $(wildcard benches/programs/*.txt)
 STIMULI   := $(patsubst benches/programs/%.txt,$(BUILD)/stimulus/%.spice,$(PROGRAMS))
 
-.PHONY: all netlists logic flow stimulus macro layout plot-layout check rules write-read test sweep clean
+.PHONY: all netlists logic flow stimulus macro layout plot-layout check rules write-read test signoff sweep clean
 
 all: netlists logic flow stimulus macro layout
 
@@ -126,9 +126,17 @@ check: stimulus
 write-read: all
 	signoff sim signoff/sram.toml march --corner tt
 
-test: all check rules
+# The build runs on every core. The unit tests then run beside the sign-off,
+# since the rule check's known answers take minutes of KLayout on one core.
+JOBS := $(shell nproc)
+
+test:
+	$(MAKE) -j$(JOBS) all
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
+	$(MAKE) -j3 check rules signoff
+
+signoff: all
 	signoff run signoff/column.toml
 	signoff run signoff/sram.toml
 

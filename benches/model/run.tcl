@@ -165,23 +165,28 @@ if {[dict get $model model_bit_errors] == 0
 # Transistors: the macro's timed read at the same corner
 # ----------------------------------------------------------------------------
 
-# A macro that reads wrong bits has no access time; its errors are printed
-# instead, and the agreement row then has no figure.
-set macro [simulate macro benches/access.sp {bit_errors t_access_ns} 1]
-if {![dict exists $macro bit_errors]} {
-    fail "the macro's read printed no bit_errors (see $dir/macro.log)"
-}
+# A read with wrong bits has no access time, and the agreement row then has
+# no figure. After a model misread the macro is not run; after a macro
+# misread its errors are printed instead of a time.
 set figures {}
-if {[dict get $macro bit_errors] == 0 && [dict exists $model model_access_ns]} {
-    if {![dict exists $macro t_access_ns]} {
-        fail "the macro read every bit but printed no t_access_ns (see $dir/macro.log)"
+if {[dict exists $model model_access_ns]} {
+    set macro [simulate macro benches/access.sp {bit_errors t_access_ns} 1]
+    if {![dict exists $macro bit_errors]} {
+        fail "the macro's read printed no bit_errors (see $dir/macro.log)"
     }
-    set macro_ns [dict get $macro t_access_ns]
-    set model_ns [dict get $model model_access_ns]
-    lappend figures macro_access_ns $macro_ns \
-        access_error_pct [expr {100.0 * abs($model_ns - $macro_ns) / $macro_ns}]
+    if {[dict get $macro bit_errors] == 0} {
+        if {![dict exists $macro t_access_ns]} {
+            fail "the macro read every bit but printed no t_access_ns (see $dir/macro.log)"
+        }
+        set macro_ns [dict get $macro t_access_ns]
+        set model_ns [dict get $model model_access_ns]
+        lappend figures macro_access_ns $macro_ns \
+            access_error_pct [expr {100.0 * abs($model_ns - $macro_ns) / $macro_ns}]
+    } else {
+        lappend figures macro_bit_errors [dict get $macro bit_errors]
+    }
 } else {
-    lappend figures macro_bit_errors [dict get $macro bit_errors]
+    puts stderr "model: the model misread [dict get $model model_bit_errors] bits, so the macro's read is not run"
 }
 
 # ----------------------------------------------------------------------------
