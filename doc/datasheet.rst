@@ -161,7 +161,7 @@ which the march bench moves every input at every corner.
    * - Read access, CLK rising edge to the last DOUT bit
      - 1.78 to 3.65 ns
      - access bench, five corners, extracted column, whole CI run of
-       commit fa612a4
+       commit 719c859
    * - Wake-up, SLEEP release to the first valid DOUT
      - 16.6 to 18.5 ns
      - wake bench, five corners, extracted column, same run
@@ -180,7 +180,7 @@ opposite passives. No block stops working there. The crossings document
 gives the table.
 
 The first plot gives the read access at each corner, the nominal run and
-its sixteen mismatch samples, from the whole CI run of commit fa612a4
+its sixteen mismatch samples, from the whole CI run of commit 719c859
 (extracted column). The row is judged on the nominal runs; the slowest
 sample takes 3.731 ns at ss_cold.
 
@@ -188,7 +188,7 @@ sample takes 3.731 ns at ss_cold.
    :width: 500
 
 The second plot gives the sleep current against temperature at ff_hot and
-tt (``make plots``, sleep bench at 0, 25, 50 and 70 C, commit d9aa62c,
+tt (``make plots``, sleep bench at 0, 25, 50 and 70 C, commit 719c859,
 extracted column). At tt below 50 C the current has not settled inside the
 bench's window, which the two windows drawn show, so those points are not
 settled figures.
@@ -218,9 +218,9 @@ lowered precharge against the conventional column's at VDD (section 5).
 ``make conventional`` runs the macro's access and power benches on a
 variant with the conventional column in all sixteen places, without the
 rail generator and the pair's drivers, nominal devices only. The table gives
-its run of 25 December 2026 on commit a387f7b (schematic conventional
+its run of 25 December 2026 on commit 719c859 (schematic conventional
 column, schematic periphery) beside the macro's figures from the whole CI
-run of commit fa612a4 (extracted column). No run failed or stopped, and the
+run of commit 719c859 (extracted column). No run failed or stopped, and the
 variant read every bit at every corner.
 
 .. list-table::
@@ -331,7 +331,7 @@ bench in CI through the corner's models and the same netlists as the macro
      - section 4
 
 The wake run also gives the rail's recovery after the boost, 4.6 to 7.8 ns
-in the whole CI run of commit fa612a4 (schematic rail generator).
+in the whole CI run of commit 719c859 (schematic rail generator).
 At ff_hot that is longer than the 5 ns boost, yet the wake bench reads every
 bit, because the pair restores the high line from any precharge level, so the
 model takes no rule from it.
@@ -339,7 +339,7 @@ model takes no rule from it.
 The model bench then runs the model's timed read, the same sequence as the
 access bench, and the macro's own access bench at the same corner. The model
 takes no figure from that macro run. The table gives its figures in the
-whole CI run of commit fa612a4 (model against extracted column with
+whole CI run of commit 719c859 (model against extracted column with
 schematic periphery).
 
 .. list-table::
@@ -412,7 +412,7 @@ accepted while READY is low, that data survive sleep and that DOUT holds
 through it. It counts every mismatch and every rule line of the model as a
 failure and finds none. The planted logic fault (precharge no longer waiting
 for DWL) gives 7660 failures in its run in the whole CI run of commit
-fa612a4.
+719c859.
 
 The reset test drives SLEEP high with CLK low and never a clock edge, and
 checks that every output of cb_logic is then 0 or 1 at its sleep value. It
@@ -429,7 +429,7 @@ the cells' fanout limit of 8. A tree built on it added three buffers and
 two inverter copies, and 12.5 nA of sleep current at ff_hot in the sleep
 bench on that netlist (a run outside CI, extracted column, design
 failures, section 12.4). The ports stay unbuffered for the same reason. The table
-gives the flow's figures from the whole CI run of commit fa612a4.
+gives the flow's figures from the whole CI run of commit 719c859.
 
 .. list-table::
    :header-rows: 1
@@ -458,7 +458,7 @@ cells as the Yosys netlist, so the sleep current of the macro stays at
 The column of sixteen cells, bit-line conditioning, sense amplifier and
 write driver is drawn by one Magic script from plain paint. It measures
 5.6 by 70.3 um (393.6 um2) and, extracted in the column sign-off of the CI
-run of commit fa612a4, carries 55.3 fF of wiring capacitance, 8.5 fF
+run of commit 719c859, carries 55.3 fF of wiring capacitance, 8.5 fF
 of it on BL and 9.0 fF on BLB. The PDK's KLayout rule deck finds no error,
 LVS matches 122 devices and 28 ports, and the project's own check of LU.b and
 the wide-metal spacing finds no violation.
@@ -502,7 +502,7 @@ run. They are the three below.
      - 3.65 ns (ss_cold)
      - At ss_cold the clock to WLE takes 1.00 ns, the sense chain 1.61 ns
        and the amplifier with the output latch 0.93 ns (model bench, whole
-       CI run of commit fa612a4, extracted column). The chain keeps 0.59 ns
+       CI run of commit 719c859, extracted column). The chain keeps 0.59 ns
        (ff_hot) to 0.89 ns past the wordline and split.
    * - Idle line leakage at most half the conventional column's (stretch)
      - 0.738 (ff_hot)

@@ -128,8 +128,8 @@ that covers it.
      - Data by .ic where no write is asked for, the clock stopped in sleep,
        access in four cycles, faults on short decks.
      - seconds per simulated cycle and the whole CI time in the README
-     - 47 to 51 min a march run and 55 to 78 s an access run; the
-       whole CI run took 66 min, against the 30 min aimed at
+     - 52 to 56 min a march run and 61 to 88 s an access run; the
+       whole CI run took 73 min, against the 30 min aimed at
 
 3. Second reading
 =================

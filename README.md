@@ -34,7 +34,7 @@ and Sheikholeslami, sections II and III).
 ## Results
 
 The table gives the worst figure of each row of the specification from the
-whole CI run of commit fa612a4 on a clean clone, 25 December 2026, which
+whole CI run of commit 719c859 on a clean clone, 25 December 2026, which
 ended SIGNOFF PASS on the column configuration and SIGNOFF OPEN on the
 macro configuration. The column of every macro bench is
 the flat extraction of the drawn `cb_column` (capacitance only), and every
@@ -116,38 +116,48 @@ run.
 ## Simulation cost
 
 The macro holds 3,737 PSP devices with its logic. The whole CI run above
-took 4963 s (83 minutes) on the 8 cores of this machine, and its runs used
-573 CPU-minutes. Its runs took the times below, on one core each (ngspice's
-own totals, and the wall time of the model's command).
+took 4359 s (73 minutes) on the 8 cores of this machine, and its processes
+used 532 CPU-minutes. Its runs took the times below, on one core each
+(ngspice's own totals, and the wall time of the model's command).
 
 | Bench | Runs | Each | Total |
 |---|---|---|---|
-| march | 5 | 53 to 58 min | 278 min |
-| access | 85 | 70 to 90 s | 113 min |
-| wake | 5 | 18.5 to 19.9 min | 96 min |
-| pairleak | 5 | 4.5 to 4.8 min | 23 min |
-| model | 5 | 2.2 to 2.5 min | 11 min |
-| power | 1 | 7.6 min | 7.6 min |
-| colwrite | 80 | 4 to 8 s | 7.5 min |
-| sleep | 1 | 93 s | 1.5 min |
-| colread (column configuration) | 5 | 3.7 to 5.5 s | 0.4 min |
+| march | 5 | 52 to 56 min | 272 min |
+| access | 85 | 61 to 88 s | 104 min |
+| wake | 5 | 14.8 to 16.8 min | 79 min |
+| pairleak | 5 | 3.7 to 4.0 min | 19 min |
+| model | 5 | 1.8 to 2.1 min | 9.6 min |
+| power | 1 | 6.5 min | 6.5 min |
+| colwrite | 80 | 2.5 to 3.5 s | 4.1 min |
+| sleep | 1 | 71 s | 1.2 min |
+| colread (column configuration) | 5 | 3.9 to 4.9 s | 0.3 min |
 
-The march sets the length of the run: it cannot lose cycles without losing a
-case, and it starts first, while the wake bench waits for the access samples
-because signoff takes the rows in the order of the limits. The last two wake
-runs start only when march runs end. The planted faults then take 6.3
-minutes, most of it the short-chain fault's five model runs, which signoff
-runs two at a time.
+The build runs on every core and takes about a minute, and the unit tests,
+whose rule-check cases take about 2.5 minutes of KLayout, run beside the
+sign-off. The march and the wake bench set the length of the run. The
+march cannot lose cycles without losing a case, and it starts first, while
+the wake bench waits for the access samples because signoff takes the rows
+in the order of the limits. Its last two runs start only when the first
+march runs end, 53 minutes into the sign-off, and end 15 minutes later. The
+planted faults then take 170 s. The short-chain fault's model runs stop
+after the model's own read, which already misreads, so the macro's read is
+not run for them.
 
-This is inside the 120-minute limit of CI and over the 75 minutes that the
+The wake bench spends most of its time in its 1.05 us of sleep, where
+nothing switches but the 0.1 ns step cap still holds. In a run at tt with
+ngspice's accounting (`signoff sim` of the wake bench with `.option acct`
+added to a copy of its deck), it took 14,520 time points, against the
+13,300 that the cap alone asks for over its 1330 ns, and about 10,500 of
+them fall in sleep. ngspice keeps one cap through a run, so a looser cap in
+sleep alone is not to be had from the deck's options.
+
+This is inside the 120-minute limit of CI and under the 75 minutes that the
 project keeps the whole run under on 8 cores, and it misses the 30 minutes
-aimed at (design review, R10). The same benches ran about a fifth slower
-than in the 66-minute run of commit 4051505: the march deck
-did not change and took 53 to 58 min a run against 47 to 51. At today's
-speed the 573 CPU-minutes alone need 72 minutes on 8 cores, so the run is
-bound by its work, not by the order of the runs. On the speed of the
-earlier run the same work takes about 68 minutes. The gap is listed in
-`signoff/pending`.
+aimed at (design review, R10). An earlier whole run of the same benches,
+before the build ran on every core, the unit tests beside the sign-off and
+the model bench without the macro's read after a misread, took 83 minutes
+on this machine, with the march at 53 to 58 min a run. The gap to 30
+minutes is listed in `signoff/pending`.
 
 ## Use
 
@@ -168,9 +178,10 @@ Everything that CI runs, the unit tests and `signoff run` on every corner:
 
     make test
 
-It builds the netlists, the sequencer through its flow and the layout, runs
-the unit tests and the rule check of the column, then `signoff run` on both
-configurations, for 66 to 83 minutes on the 8 cores of this machine.
+It builds the netlists, the sequencer through its flow and the layout on
+every core, then runs the unit tests and the rule check of the column
+beside `signoff run` on both configurations, for about 73 minutes on the 8
+cores of this machine.
 
 The stimulus programs set the stored data on the node names of the
 extracted column, so `signoff sim ... --schematic`, which puts the column's
@@ -180,7 +191,9 @@ warning; use the extracted column for any bench with stored data.
 Two longer runs stay outside CI and record their results in the datasheet:
 `make conventional` runs the access and power benches on a variant of the
 macro with the conventional column at the five corners, and `make plots`
-redraws the datasheet's plots.
+redraws the datasheet's plots, for which it also needs gnuplot
+(`apt-get install gnuplot-nox`). `make plots` takes the access times from
+a sign-off run's values, named by `ACCESS_VALUES` and `ACCESS_RUN`.
 
 ## Layout of the repository
 
