@@ -145,18 +145,18 @@ not run for them.
 
 The wake bench spends most of its time in its 1.05 us of sleep, where
 nothing switches but the 0.1 ns step cap still holds. In a run at tt with
-ngspice's accounting (`signoff sim` of the wake bench with `.option acct`
-added to a copy of its deck), it took 14,520 time points, against the
-13,300 that the cap alone asks for over its 1330 ns, and about 10,500 of
-them fall in sleep. ngspice keeps one cap through a run, so a looser cap in
-sleep alone is not to be had from the deck's options.
+ngspice's accounting (`signoff sim` of the wake bench on commit 94ea9aa,
+extracted column, with `.option acct` added to a copy of its deck), it took
+14,520 time points over its 1330 ns, of which the cap alone asks for 13,300,
+and 10,500 of those through the sleep. ngspice keeps one cap through a run,
+so a looser cap in sleep alone is not to be had from the deck's options.
 
 This is inside the 120-minute limit of CI and under the 75 minutes that the
 project keeps the whole run under on 8 cores, and it misses the 30 minutes
 aimed at (design review, R10). An earlier whole run of the same benches,
 before the build ran on every core, the unit tests beside the sign-off and
 the model bench without the macro's read after a misread, took 83 minutes
-on this machine, with the march at 53 to 58 min a run. The gap to 30
+on 8 cores, with the march at 53 to 58 min a run. The gap to 30
 minutes is listed in `signoff/pending`.
 
 ## Use
