@@ -82,7 +82,7 @@ setup and hold times are given in section 4.
      - High when an access can be accepted at the next rising edge.
    * - IBIAS
      - in
-     - Bias current from the host, 5 uA nominal. The host must turn it off in sleep: left on, it adds about 5.1 uA to the sleep current.
+     - Bias current from the host, 5 uA nominal. The host must turn it off in sleep: left on, it adds about 5.1 uA to the sleep current at ff_hot (section 5).
    * - VDD, VSS
      - supply
      - Supply and ground.
