@@ -122,6 +122,7 @@ check: stimulus
 	tclsh tests/stimulus.test
 	tclsh tests/butterfly.test
 	tclsh tests/rules.test
+	tclsh tests/flow.test
 
 write-read: all
 	signoff sim signoff/sram.toml march --corner tt
@@ -164,6 +165,25 @@ conventional: netlists logic stimulus macro $(BUILD)/macro/cbsram16x16_conv.spic
 	tclsh scripts/conventional.tcl $(BUILD)/conventional
 	signoff sim -j 3 --out $(CONVENTIONAL_OUT) --samples 0 --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
 	    tests/conventional.toml access power
+
+# The model bench at every corner on the product and on a copy whose
+# wordline drivers are slowed by a test patch; the table compares how the
+# model's access and the macro's move.
+WORDLINE_OUT := $(abspath $(BUILD)/wordline)
+
+.PHONY: wordline-check
+
+wordline-check: all
+	rm -rf $(WORDLINE_OUT)
+	@mkdir -p $(WORDLINE_OUT)/copy
+	rsync -a --exclude build --exclude .git ./ $(WORDLINE_OUT)/copy/
+	cd $(WORDLINE_OUT)/copy && patch -p1 < tests/cases/wordline_slow.patch
+	$(MAKE) -C $(WORDLINE_OUT)/copy -j$(JOBS) all > $(WORDLINE_OUT)/copy.log 2>&1 || { tail -20 $(WORDLINE_OUT)/copy.log; exit 1; }
+	signoff sim -j 5 --out $(WORDLINE_OUT)/base --samples 0 --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
+	    signoff/sram.toml model
+	cd $(WORDLINE_OUT)/copy && signoff sim -j 5 --out $(WORDLINE_OUT)/slow --samples 0 \
+	    --corner tt,ss_cold,ff_hot,sf_cold,fs_hot signoff/sram.toml model
+	tclsh scripts/wordline_check.tcl $(WORDLINE_OUT)/base $(WORDLINE_OUT)/slow
 
 # ACCESS_RUN names the run that left ACCESS_VALUES and its netlist, for the
 # plot's title; it has no default.

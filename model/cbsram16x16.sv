@@ -28,7 +28,7 @@ module cbsram16x16 (
     // Corner parameters
     // ------------------------------------------------------------------------
 
-    localparam int COUNT = 14;
+    localparam int COUNT = 16;
 
     string names [COUNT] = '{
         "vdd_v",
@@ -40,9 +40,11 @@ module cbsram16x16 (
         "t_chain_ns",
         "t_sae_dout_ns",
         "t_write_ns",
+        "t_trip_ns",
         "t_setup_ns",
         "t_hold_ns",
         "t_vddp_ns",
+        "i_precharged_na",
         "i_sleep_na",
         "q_read_pc"
     };
@@ -58,9 +60,11 @@ module cbsram16x16 (
     real t_chain;          // ns, WLE to SAE
     real t_sae_dout;       // ns
     real t_write;          // ns, least WEN and WL overlap
+    real t_trip;           // ns, precharge release to a pair trip, worst leakage and offset
     real t_setup;          // ns
     real t_hold;           // ns
     real t_vddp;           // ns, SLP fall to VDDP up
+    real i_precharged;     // A, leakage of one precharged column, cells and lines
     real i_sleep;          // A
     real q_read;           // C
     real t_access;         // ns
@@ -136,9 +140,11 @@ module cbsram16x16 (
         t_chain        = values[index_of("t_chain_ns")];
         t_sae_dout     = values[index_of("t_sae_dout_ns")];
         t_write        = values[index_of("t_write_ns")];
+        t_trip         = values[index_of("t_trip_ns")];
         t_setup        = values[index_of("t_setup_ns")];
         t_hold         = values[index_of("t_hold_ns")];
         t_vddp         = values[index_of("t_vddp_ns")];
+        i_precharged   = values[index_of("i_precharged_na")] * 1.0e-9;
         i_sleep        = values[index_of("i_sleep_na")] * 1.0e-9;
         q_read         = values[index_of("q_read_pc")]  * 1.0e-12;
 
@@ -261,6 +267,10 @@ module cbsram16x16 (
     logic [15:0] finished  = '0;
     logic [15:0] wl_before = '0;
     real         vddp_ready_time = NEVER;
+    real         release_time    = NEVER;
+    real         release_to_wl   = -1.0;
+
+    always @(posedge pre_b_array) release_time = $realtime;
 
     always @(wl) begin
         for (int row = 0; row < 16; row++) begin
@@ -271,6 +281,18 @@ module cbsram16x16 (
                 if (pre_b_array !== 1'b1) begin
                     rule("precharge_overlap", $sformatf("WL%0d opens while PRE_b is low", row));
                     spoil(row);
+                end
+
+                // Leakage and the pair's offset split the released lines; a
+                // pair that trips before the wordline drives them full swing
+                // against the cell, which can overwrite it.
+                if (pre_b_array === 1'b1) begin
+                    release_to_wl = $realtime - release_time;
+                    if (release_to_wl >= t_trip) begin
+                        rule("pair_trip", $sformatf("WL%0d opens %.3f ns after the release, the pair trips at %.3f ns",
+                                                    row, release_to_wl, t_trip));
+                        spoil(row);
+                    end
                 end
                 for (int other = 0; other < 16; other++) begin
                     if (other != row && wl[other] === 1'b1 && (wl_before[other] === 1'b1 || other < row)) begin
@@ -292,6 +314,29 @@ module cbsram16x16 (
             end
         end
     end
+
+    // ------------------------------------------------------------------------
+    // Pair against precharge
+    // ------------------------------------------------------------------------
+
+    // The pair enabled under precharge pulls the lines from RAIL to VDD
+    // through MC1 and MC2. PEN_b and PRE_b move in the same time step at an
+    // edge, so an overlap counts once it outlasts one step of the time
+    // precision.
+    logic        pair_on_precharge;
+    int unsigned overlap_serial = 0;
+    logic [31:0] overlap_token;
+
+    assign pair_on_precharge = pen_b === 1'b0 && pre_b === 1'b0;
+
+    always @(pair_on_precharge) begin
+        overlap_serial++;
+        if (pair_on_precharge) overlap_token <= #(STEP) overlap_serial;
+    end
+
+    always @(overlap_token)
+        if (loaded && overlap_token == overlap_serial && pair_on_precharge)
+            rule("pair_on_precharge", "PEN_b is low while PRE_b is low");
 
     // ------------------------------------------------------------------------
     // Register changes under an open line
@@ -373,7 +418,8 @@ module cbsram16x16 (
     // ------------------------------------------------------------------------
 
     // Only reads carry charge, spread over the cycle since the previous
-    // rising edge. Idle awake current and the charge of a write are not
+    // rising edge. Awake, the sixteen precharged columns leak i_precharged each;
+    // the periphery's awake leakage and the charge of a write are not
     // modelled.
     real         read_current = 0.0;
     int unsigned charge_serial = 0;
@@ -422,7 +468,7 @@ module cbsram16x16 (
         if (charge_token == charge_serial) read_current = 0.0;
 
     always @(slp, read_current, loaded)
-        I_VDD = (slp === 1'b1) ? i_sleep : read_current;
+        I_VDD = (slp === 1'b1) ? i_sleep : 16.0 * i_precharged + read_current;
 
     // ------------------------------------------------------------------------
     // Write

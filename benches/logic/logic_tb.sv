@@ -9,7 +9,6 @@ module logic_tb;
     localparam real PERIOD   = 10.0;
     localparam real HALF     = PERIOD / 2.0;
     localparam real SAMPLE   = 0.2;
-    localparam real ENABLES  = 1.0;
     localparam int  SEED     = 1;
     localparam int  SHOWN    = 20;
 
@@ -43,42 +42,87 @@ module logic_tb;
     logic        expect_write = 1'b0;
     int          cycles = 0, reads = 0, writes = 0, refused = 0, entries = 0;
 
-    // Access enables of the sequencer, and DOUT before the next edge
+    // The sequencer's outputs are compared below at every change, READY and
+    // the access enables included, so only DOUT is sampled here.
     always @(posedge clk) begin
-        #(ENABLES);
-        if (macro.sae_en !== expect_read || macro.wen !== expect_write || macro.wle !== (expect_read | expect_write))
-            fail($sformatf("WLE %b SAE_EN %b WEN %b after the edge, expected read %b write %b",
-                           macro.wle, macro.sae_en, macro.wen, expect_read, expect_write));
-        #(PERIOD - SAMPLE - ENABLES);
+        #(PERIOD - SAMPLE);
         if (dout !== expected_dout)
             fail($sformatf("DOUT %h, expected %h", dout, expected_dout));
     end
 
     // ------------------------------------------------------------------------
-    // READY as the sequencer defines it
+    // Sequencer reference
     // ------------------------------------------------------------------------
 
-    // SLEEP high with CLK low puts the macro to sleep at once; otherwise the
-    // falling edge samples SLEEP.
-    logic asleep = 1'b1;
+    // SLEEP high with CLK low puts the macro to sleep at once and ends the
+    // boost; otherwise the falling edge samples SLEEP. A release sampled
+    // there boosts the low phase up to the next rising edge.
+    logic asleep   = 1'b1;
+    logic boosting = 1'b0;
+    logic reading  = 1'b0;
+    logic writing  = 1'b0;
 
-    always @(negedge clk) asleep = sleep;
-    always @(sleep, clk) if (sleep === 1'b1 && clk === 1'b0) asleep = 1'b1;
-
-    task check_ready(input string where);
-        if (ready !== ~asleep)
-            fail($sformatf("READY %b %s, expected %b", ready, where, ~asleep));
-    endtask
+    always @(posedge clk) begin
+        reading  = !asleep && ce === 1'b1 && we === 1'b0;
+        writing  = !asleep && ce === 1'b1 && we === 1'b1;
+        boosting = 1'b0;
+    end
 
     always @(negedge clk) begin
-        #0.01;
-        check_ready("after the falling edge");
+        reading  = 1'b0;
+        writing  = 1'b0;
+        boosting = asleep && sleep === 1'b0;
+        asleep   = sleep;
     end
 
-    always @(sleep) begin
-        #0.01;
-        check_ready("after SLEEP moved");
-    end
+    always @(sleep, clk)
+        if (sleep === 1'b1 && clk === 1'b0) begin
+            asleep   = 1'b1;
+            boosting = 1'b0;
+            reading  = 1'b0;
+            writing  = 1'b0;
+        end
+
+    // Precharge waits for the dummy wordline of the model to fall.
+    logic accessing, precharging;
+
+    assign accessing   = reading | writing;
+    assign precharging = !asleep && !accessing && macro.dwl === 1'b0;
+
+    // ------------------------------------------------------------------------
+    // Sequencer outputs against the reference
+    // ------------------------------------------------------------------------
+
+    localparam int OUTPUTS = 9;
+
+    string output_names [OUTPUTS] = '{"PRE", "PRE_b", "PEN_b", "WLE", "SAE_EN", "WEN",
+                                      "BOOST", "SLP", "READY"};
+
+    wire [0:OUTPUTS-1] observed  = {macro.control.PRE,   macro.control.PRE_b,  macro.control.PEN_b,
+                                    macro.control.WLE,   macro.control.SAE_EN, macro.control.WEN,
+                                    macro.control.BOOST, macro.control.SLP,    macro.control.READY};
+    wire [0:OUTPUTS-1] reference = {precharging,         !precharging,         !accessing,
+                                    accessing,           reading,              writing,
+                                    boosting,            asleep,               !asleep};
+
+    // The RTL has no delays, so an output and its reference may pass through
+    // different values within one time step. The strobe comes 0.4 ps after
+    // any change of either. The model, the RTL and the stimulus move only on
+    // the 1 ps grid, so it always finds both sides settled, and a failure
+    // line still shows the picosecond of the change.
+    wire strobe;
+
+    logic_tb_strobe #(.WIDTH(2 * OUTPUTS)) settle (.watched({observed, reference}), .strobe(strobe));
+
+    // A difference counts once, when it begins, however long it lasts.
+    logic [0:OUTPUTS-1] differing = '0;
+
+    always @(strobe)
+        for (int i = 0; i < OUTPUTS; i++) begin
+            if (observed[i] !== reference[i] && !differing[i])
+                fail($sformatf("%s %b, expected %b", output_names[i], observed[i], reference[i]));
+            differing[i] = observed[i] !== reference[i];
+        end
 
     // ------------------------------------------------------------------------
     // SLEEP changes, one waiting at a time
@@ -144,7 +188,6 @@ module logic_tb;
         // The scoreboard follows the reference READY, so a request that the
         // sequencer takes or drops wrongly shows up in the data as well.
         #(next_edge - $realtime);
-        check_ready("before the rising edge");
         accepted     = !asleep && ce === 1'b1;
         expect_read  = accepted && we === 1'b0;
         expect_write = accepted && we === 1'b1;
@@ -275,5 +318,24 @@ module logic_tb;
         $display("failures = %0d", failures + macro.rule_count);
         $finish;
     end
+
+endmodule
+
+// ============================================================================
+// Strobe between the picoseconds of a change
+// ============================================================================
+
+`timescale 1ns/100fs
+
+module logic_tb_strobe #(
+    parameter int WIDTH = 1
+) (
+    input  logic [WIDTH-1:0] watched,
+    output logic             strobe = 1'b0
+);
+
+    // Changes within one time step all send the same level, so they give a
+    // single strobe.
+    always @(watched) strobe <= #(0.0004) ~strobe;
 
 endmodule

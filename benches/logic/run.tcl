@@ -7,8 +7,9 @@
 namespace eval logic_run {
     variable root    [file normalize [file join [file dirname [info script]] .. ..]]
     variable netlist build/flow/results/ihp-sg13g2/cb_logic/base/6_final.v
-    variable params  tests/cases/model_tt.params
 }
+
+source [file join $logic_run::root benches model params.tcl]
 
 proc logic_run::fail {message} {
     puts stderr "logic: $message"
@@ -54,15 +55,24 @@ set work    [file join $::env(SIGNOFF_DIR) logic]
 set cells   [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 set rtl     [lmap name {cb_logic cb_sequencer cb_inreg} { file join $root rtl $name.sv }]
 set netlist [file join $root $logic_run::netlist]
-set params  [file join $root $logic_run::params]
 
-foreach file [list {*}$rtl $params [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v]] {
+foreach file [list {*}$rtl [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v]] {
     if {![file readable $file]} { logic_run::fail "cannot read $file" }
 }
 if {![file readable $netlist]} {
     logic_run::fail "no flow netlist $logic_run::netlist: run the flow of cb_logic first"
 }
 file mkdir $work
+
+# ----------------------------------------------------------------------------
+# Model parameters from the block runs at the corner
+# ----------------------------------------------------------------------------
+
+# The same block runs as the model bench's, at the typical corner that
+# signoff sets for this bench's rows, so the model times the sequencer's
+# neighbours as the transistors do there.
+model_params::write $work
+set params [file join $work model.params]
 
 # ----------------------------------------------------------------------------
 # Bench around the model

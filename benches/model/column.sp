@@ -4,19 +4,22 @@
 * ============================================================================
 
 .include ../include/host.spice
+.include ../../spice/cb_decoder.spice
 
 * ============================================================================
 * Supplies, rail and control lines
 * ============================================================================
 
-* Columns, output latches and the rail generator have supplies of their own,
-* so each block's charge per read is taken apart. The read timings follow the
-* column bench: a write at 10 ns and a read at 20 ns, wordline and SAE from
-* buffers, SAE 0.66 ns after the wordline.
+* Columns, output latches, the rail generator and the periphery have supplies
+* of their own, so each block's charge per read is taken apart; the
+* periphery's charge is the control run's. A write opens word 3 at 10 ns and
+* a read at 20 ns. PRE_b, PEN_b, WLE and WEN or SAE_EN switch together, as
+* the sequencer drives them.
 .param edge = 0.05n
 vcolumn vcolumn  0  {vdd}
 vlatch  vlatch   0  {vdd}
 vrail   vrail    0  {vdd}
+vperiph vperiph  0  {vdd}
 vbench  vbench   0  {vdd}
 vlow    low_src  0  0
 xblow   low      low_src  vbench 0 sg13g2_buf_4
@@ -25,21 +28,52 @@ xrail   rail     ibias    low    low vrail vrail 0 cb_railgen
 
 vpreb   preb_src 0 pwl(0 0 10.3n 0 {10.3n+edge} {vdd} 16.2n {vdd} {16.2n+edge} 0
 +                      20.3n 0 {20.3n+edge} {vdd} 26.2n {vdd} {26.2n+edge} 0)
-vpenb   penb_src 0 pwl(0 {vdd} 10.3n {vdd} {10.3n+edge} 0 15.3n 0 {15.3n+edge} {vdd}
-+                      20.3n {vdd} {20.3n+edge} 0 25.3n 0 {25.3n+edge} {vdd})
-vwl     wl_src   0 pwl(0 0 10.9n 0 {10.9n+edge} {vdd} 15.3n {vdd} {15.3n+edge} 0
-+                      20.9n 0 {20.9n+edge} {vdd} 25.3n {vdd} {25.3n+edge} 0)
-vsae    sae_src  0 pwl(0 0 21.56n 0 {21.56n+edge} {vdd} 25.3n {vdd} {25.3n+edge} 0)
-vwen    wen_src  0 pwl(0 0 10.9n 0 {10.9n+edge} {vdd} 15.3n {vdd} {15.3n+edge} 0)
+vwle    wle_src  0 pwl(0 0 10.3n 0 {10.3n+edge} {vdd} 15.3n {vdd} {15.3n+edge} 0
++                      20.3n 0 {20.3n+edge} {vdd} 25.3n {vdd} {25.3n+edge} 0)
+vsaeen  saeen_src 0 pwl(0 0 20.3n 0 {20.3n+edge} {vdd} 25.3n {vdd} {25.3n+edge} 0)
+vwen    wen_src  0 pwl(0 0 10.3n 0 {10.3n+edge} {vdd} 15.3n {vdd} {15.3n+edge} 0)
 vone    one_src  0 {vdd}
 xbpreb  pre_b    preb_src vbench 0 sg13g2_buf_4
 xbpre   pre      pre_b    vbench 0 sg13g2_inv_4
-xbpenb  pen_b    penb_src vbench 0 sg13g2_buf_4
-xbwl    wl3      wl_src   vbench 0 sg13g2_buf_4
-xbsae   sae      sae_src  vbench 0 sg13g2_buf_4
+xbpenb  pen_b    wle      vbench 0 sg13g2_inv_4
+xbwle   wle      wle_src  vbench 0 sg13g2_buf_4
+xbsaeen sae_en   saeen_src vbench 0 sg13g2_buf_1
 xbwen   wen      wen_src  vbench 0 sg13g2_buf_4
 xbzero  din_a    low      vbench 0 sg13g2_buf_1
 xbone   din_b    one_src  vbench 0 sg13g2_buf_1
+xbhigh  high     one_src  vbench 0 sg13g2_buf_1
+
+* ============================================================================
+* Wordline and sense chain as in the macro
+* ============================================================================
+
+* The decoder opens word 3 from WLE, and the chain fires SAE from the same
+* WLE, so the split at SAE is the one the corner's own wordline and chain
+* leave. Word 3 carries the access gates of the fourteen other columns, and
+* SAE their amplifiers, with lines 100 mV apart.
+xdec    high high low low wle low
++       wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++       dwl vperiph vperiph 0 cb_decoder
+xgates  wl3 0 0 0 sg13_lv_nmos w=0.20u l=0.13u ng=1 m=28
+xchain  wle sae_en sae vperiph 0 cb_sachain
+xwsae   sae 0 cparasitic c=8f
+
+vbl     bl_other  0  {vdd}
+vblb    blb_other 0  {vdd-0.1}
+xamp1   bl_other blb_other sae qo1  qbo1  vperiph 0 cb_sense
+xamp2   bl_other blb_other sae qo2  qbo2  vperiph 0 cb_sense
+xamp3   bl_other blb_other sae qo3  qbo3  vperiph 0 cb_sense
+xamp4   bl_other blb_other sae qo4  qbo4  vperiph 0 cb_sense
+xamp5   bl_other blb_other sae qo5  qbo5  vperiph 0 cb_sense
+xamp6   bl_other blb_other sae qo6  qbo6  vperiph 0 cb_sense
+xamp7   bl_other blb_other sae qo7  qbo7  vperiph 0 cb_sense
+xamp8   bl_other blb_other sae qo8  qbo8  vperiph 0 cb_sense
+xamp9   bl_other blb_other sae qo9  qbo9  vperiph 0 cb_sense
+xamp10  bl_other blb_other sae qo10 qbo10 vperiph 0 cb_sense
+xamp11  bl_other blb_other sae qo11 qbo11 vperiph 0 cb_sense
+xamp12  bl_other blb_other sae qo12 qbo12 vperiph 0 cb_sense
+xamp13  bl_other blb_other sae qo13 qbo13 vperiph 0 cb_sense
+xamp14  bl_other blb_other sae qo14 qbo14 vperiph 0 cb_sense
 
 * ============================================================================
 * Two columns and their output latches
@@ -84,7 +118,7 @@ xlb     load_b dout_b vbench 0 sg13g2_buf_1
 * ============================================================================
 
 .tran 0.1n 31n 0 0.1n
-.save v(wl3) v(sae) v(dout_a) v(dout_b) v(xcola.xc3_q) v(xcolb.xc3_q)
+.save v(wle) v(wl3) v(sae) v(dout_a) v(dout_b) v(xcola.xc3_q) v(xcolb.xc3_q)
 +     v(xcola.bl) v(xcola.blb) v(xcolb.bl) v(xcolb.blb)
 +     i(vcolumn) i(vlatch) i(vrail)
 
@@ -95,15 +129,25 @@ xlb     load_b dout_b vbench 0 sg13g2_buf_1
 .meas tran t_write_ns param='1e9*(max(flip_a,flip_b)-wl_write)'
 
 * Read: wordline to a 100 mV split, the smallest that the amplifier's offset
-* budget (15 mV sigma) leaves room for; then SAE to DOUT
+* budget (15 mV sigma) leaves room for
+.meas tran wle_read  when v(wle)='vdd/2' rise=2
 .meas tran wl_read   when v(wl3)='vdd/2' rise=2
 .meas tran split_a   when par('v(xcola.blb)-v(xcola.bl)')=0.1 rise=1 td=20.5n
 .meas tran split_b   when par('v(xcolb.bl)-v(xcolb.blb)')=0.1 rise=1 td=20.5n
 .meas tran t_split_ns param='1e9*(max(split_a,split_b)-wl_read)'
+
+* SAE where the chain fires it, the split it leaves, then SAE to each DOUT;
+* a DOUT that a misread leaves in place gives no time
 .meas tran sae_read  when v(sae)='vdd/2' rise=1
+.meas tran split_sae_a find par('v(xcola.blb)-v(xcola.bl)') when v(sae)='vdd/2' rise=1
+.meas tran split_sae_b find par('v(xcolb.bl)-v(xcolb.blb)') when v(sae)='vdd/2' rise=1
+.meas tran split_sae_mv  param='1000*min(split_sae_a,split_sae_b)'
+.meas tran t_wl_sae_ns   param='1e9*(sae_read-wl_read)'
+.meas tran t_wle_sae_ns  param='1e9*(sae_read-wle_read)'
 .meas tran dout_a_at when v(dout_a)='vdd/2' fall=1 td=20n
 .meas tran dout_b_at when v(dout_b)='vdd/2' rise=1 td=20n
-.meas tran t_sae_dout_ns param='1e9*(max(dout_a_at,dout_b_at)-sae_read)'
+.meas tran t_dout_a_ns param='1e9*(dout_a_at-sae_read)'
+.meas tran t_dout_b_ns param='1e9*(dout_b_at-sae_read)'
 
 * Charge over the read cycle, clock edge to clock edge, for one column, one
 * output latch and the shared rail generator

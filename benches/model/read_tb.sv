@@ -71,6 +71,9 @@ module read_tb;
         if (access.timed) $display("model_access_ns = %.4f", access.figure_ns);
         $display("model_bit_errors = %0d", errors);
         if (wake.timed) $display("model_wake_ns = %.4f", wake.figure_ns);
+        if (access.macro.release_to_wl <= 0.0)
+            $fatal(1, "read_tb: the timed read saw no precharge release before its wordline");
+        $display("model_trip_ratio = %.4f", access.macro.t_trip / access.macro.release_to_wl);
         $display("model_sleep_na = %.4f", wake.sleep_current * 1.0e9);
         $display("model_read_ua = %.4f", wake.read_current * 1.0e6);
         $finish;
