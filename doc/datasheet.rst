@@ -277,15 +277,20 @@ the word one amplifier-and-latch delay after SAE. Read access is therefore
 
     t_access = t_clk_wle + max(t_wle_wl + t_split, t_chain) + t_sae_dout
 
+where t_sae_dout is taken at the split that the chain leaves at the corner.
 Stored data becomes unknown (X) after an access that breaks a timing rule:
-SAE before the lines have split, a wordline open while precharge is on, two
-wordlines at once, the registered address or data moving under an open
-wordline, a write shorter than t_write, a setup or hold violation, sleep
-entry before an access has finished, a wordline before VDDP is up, or IBIAS
-missing at an accepted read. Each rule prints a line when it fires. In
-sleep the words are kept and DOUT holds. I_VDD is the sum of the parts'
-sleep leakage in sleep, and the charge of each read spread over its cycle
-when awake; the idle awake current and the write current are not modelled.
+SAE before the lines have split, a wordline open while precharge is on, a
+wordline that opens after the pair has tripped, two wordlines at once, the
+registered address or data moving under an open wordline, a write shorter
+than t_write, a setup or hold violation, sleep entry before an access has
+finished, a wordline before VDDP is up, or IBIAS missing at an accepted
+read. The pair trips when the time from precharge release to the wordline
+reaches t_trip. A further rule flags PEN_b low while PRE_b is low, the pair
+enabled under precharge. Each rule prints a line when it fires. In sleep the
+words are kept and DOUT holds. I_VDD is the sum of the parts' sleep leakage
+in sleep. Awake, it is the leakage of the sixteen precharged columns plus
+the charge of each read spread over its cycle; the periphery's awake leakage
+and the write current are not modelled.
 
 The parameters come from block runs at the same corner, made by the model
 bench in CI through the corner's models and the same netlists as the macro
@@ -310,13 +315,22 @@ bench in CI through the corner's models and the same netlists as the macro
      - control
    * - t_split
      - wordline to a 100 mV split, worst data
-     - column: two extracted columns with the rail generator
+     - column: two extracted columns with the rail generator, word 3
+       opened through the decoder with the gates of fourteen more columns
    * - t_sae_dout
-     - SAE to DOUT, 20 fF and one buffer
-     - column, with two output latches
+     - SAE to DOUT, 20 fF and one buffer, SAE fired by the sense chain
+       from the same WLE as the wordline
+     - column, with two output latches and fourteen more amplifiers on SAE
    * - t_write
      - wordline to the cell's turn-over in a write
      - column
+   * - t_trip
+     - precharge release to a 100 mV split with the wordlines low, every
+       cell against the read and the pair offset by three sigma
+     - pair: two extracted columns released with the pair enabled
+   * - i_precharged
+     - current of one precharged column from VDD and RAIL, worst data
+     - pair
    * - t_vddp
      - SLP low to VDDP at 95 % of VDD
      - wake: header and 1 pF of periphery
@@ -330,17 +344,23 @@ bench in CI through the corner's models and the same netlists as the macro
      - input timing
      - section 4
 
-The wake run also gives the rail's recovery after the boost, 4.6 to 7.8 ns
-in the whole CI run of commit 719c859 (schematic rail generator).
-At ff_hot that is longer than the 5 ns boost, yet the wake bench reads every
-bit, because the pair restores the high line from any precharge level, so the
-model takes no rule from it.
+The column run stops the bench when its wordline-to-SAE time differs from
+the control run's by more than a tenth, since its t_sae_dout then belongs to
+another split. Where no column of the pair run splits by 100 mV within 2 us,
+t_trip is that window, a lower bound, and the parameter file says so. In
+the runs below the offset case tripped at every corner, in 14.0 (ss_cold)
+to 30.6 ns (ff_hot), and the leakage alone at none. The wake run also gives
+the rail's recovery after the boost, 4.6 to 7.8 ns (schematic rail
+generator). At ff_hot that is longer than the 5 ns boost, yet the wake bench
+reads every bit, because the pair restores the high line from any precharge
+level, so the model takes no rule from it.
 
 The model bench then runs the model's timed read, the same sequence as the
 access bench, and the macro's own access bench at the same corner. The model
-takes no figure from that macro run. The table gives its figures in the
-whole CI run of commit 719c859 (model against extracted column with
-schematic periphery).
+takes no figure from that macro run. The table gives its figures in the base
+run of ``make wordline-check`` on commit ead4054, which is the model bench
+at the five corners (model against extracted column with schematic
+periphery).
 
 .. list-table::
    :header-rows: 1
@@ -353,11 +373,11 @@ schematic periphery).
      - sf_cold
      - fs_hot
    * - Read access, model (ns)
-     - 2.307
-     - 3.547
-     - 1.737
-     - 2.752
-     - 3.021
+     - 2.321
+     - 3.554
+     - 1.747
+     - 2.774
+     - 3.028
    * - Read access, transistors (ns)
      - 2.350
      - 3.645
@@ -365,17 +385,35 @@ schematic periphery).
      - 2.837
      - 3.096
    * - Difference (%)
-     - 1.8
-     - 2.7
+     - 1.2
+     - 2.5
+     - 1.6
      - 2.2
-     - 3.0
-     - 2.4
+     - 2.2
+   * - Split at SAE, column run (mV)
+     - 1027
+     - 922
+     - 1157
+     - 855
+     - 958
+   * - Pair trip over release-to-wordline, model
+     - 46.5
+     - 22.5
+     - 111.2
+     - 32.5
+     - 51.4
+   * - Precharged column, leakage (nA)
+     - 0.45
+     - 0.01
+     - 16.06
+     - 0.29
+     - 3.07
    * - Wake-up, model (ns)
-     - 17.11
+     - 17.12
      - 18.35
-     - 16.54
-     - 17.55
-     - 17.82
+     - 16.55
+     - 17.57
+     - 17.83
    * - Sleep current, model (nA)
      - 14.4
      - 1.1
@@ -383,21 +421,74 @@ schematic periphery).
      - 9.3
      - 63.3
    * - Read current at 100 MHz, model (uA)
-     - 284.1
-     - 243.4
-     - 331.1
-     - 251.0
-     - 254.9
+     - 284.0
+     - 243.7
+     - 331.3
+     - 251.3
+     - 255.3
 
-The model's access is within 3 % of the transistors at every corner,
+The model's access is within 2.6 % of the transistors at every corner,
 against the 15 % the specification allows. Its sleep current at ff_hot is
-456.2 nA against 474.2 nA in the sleep bench, and its read current at tt
-284.1 uA against 267.3 uA in the power bench, in the same run. The model
-also reads both words of its timed read at every corner (row model_read),
-which the planted circuit fault breaks: with the sense chain's delayed input
-wired to WLE, SAE rises 0.25 ns after WLE at tt, before the wordline, and
-the model's read counts 323 bit errors and rule lines at every corner (the
-fault's runs in the same CI run).
+456.2 nA against 474.2 nA in the sleep bench of the whole CI run of commit
+719c859. The model also reads both words of its timed read at every corner
+(row model_read), which the planted circuit fault breaks: with the sense
+chain's delayed input wired to WLE, SAE rises 0.25 ns after WLE at tt,
+before the wordline has split the lines, one column of the column run
+misreads, and the model's read counts 323 bit errors and rule lines
+(``signoff sim`` of the model bench at tt on a patched copy of commit
+ead4054).
+
+The model's wordline path was checked with ``make wordline-check`` on
+commit ead4054, outside CI. It runs the model bench at the five corners on
+the product and on a copy whose wordline drivers have their PMOS cut from
+3.00 um in two fingers to 0.30 um in one (a test patch), and compares the
+two. The table gives the changes from the product to the slowed copy: WLE to
+wordline in the control run, SAE to DOUT in the column run, and the read
+access of the model and of the macro's access bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - WLE to WL (ps)
+     - SAE to DOUT (ps)
+     - Model access (ps)
+     - Macro access (ps)
+   * - tt
+     - 147.6
+     - 8.2
+     - 8.0
+     - 34.4
+   * - ss_cold
+     - 251.8
+     - 54.8
+     - 72.0
+     - 119.1
+   * - ff_hot
+     - 92.4
+     - -0.4
+     - -1.0
+     - -11.1
+   * - sf_cold
+     - 156.4
+     - 17.0
+     - 35.0
+     - 52.4
+   * - fs_hot
+     - 212.7
+     - 10.6
+     - 15.0
+     - 28.7
+
+The model's access moves the same way as the transistors' at every corner,
+by about half as much or less. The chain still sets the access, so the
+later wordline reaches the model only through the smaller split at SAE and
+the shared supply of the control run. At ff_hot both get faster, the model
+by 1.0 ps and the macro by 11.1 ps. A copy with the PMOS cut to 0.60 um
+moved the model against the macro at ff_hot (-2.0 against +4.9 ps), where
+the change is under 0.3 % of the access (a run on the working tree before
+commit ead4054).
 
 8. Logic and its flow
 =====================
@@ -409,10 +500,16 @@ sixteen words, with 140 sleep entries at ten phases of the cycle (SLEEP
 rising at the hold limit after an accepted access and later, released just
 after a rising and just after a falling edge). It checks that no access is
 accepted while READY is low, that data survive sleep and that DOUT holds
-through it. It counts every mismatch and every rule line of the model as a
-failure and finds none. The planted logic fault (precharge no longer waiting
-for DWL) gives 7660 failures in its run in the whole CI run of commit
-719c859.
+through it. A reference of the sequencer, written from the timing rules of
+section 4, gives PRE, PRE_b, PEN_b, WLE, SAE_EN, WEN, BOOST, SLP and READY
+from the bench's own clock, inputs and the model's DWL, and each output of
+cb_logic is compared with it 0.4 ps after every change of either. The
+model's parameters come from the model bench's block runs, which this bench
+makes again at tt. It counts every mismatch and every rule line of the model
+as a failure and finds none. The planted logic fault (precharge no longer
+waiting for DWL) gives 13746 failures (``signoff sim`` of the logic bench
+on a patched copy of commit ead4054). Three more slips, run once, are
+listed in the design review, section 6.1.
 
 The reset test drives SLEEP high with CLK low and never a clock edge, and
 checks that every output of cb_logic is then 0 or 1 at its sleep value. It
@@ -447,6 +544,13 @@ gives the flow's figures from the whole CI run of commit 719c859.
      - 23 logic cells, 303 fill cells
    * - Core
      - 68 um square at 10 % utilisation, set by the platform's power grid
+
+The flow bench reads these figures from the flow's reports and metrics. It
+fails unless the corner report holds the four sections of setup and hold at
+each corner, the same path groups in each and every slack with its four
+decimals, and unless the worst setup and hold slacks over both corners equal
+the flow's own metrics within half a unit of the last digit. Its tests run
+it on 25 intact, cut and garbled reports.
 
 The macro benches simulate the routed netlist, which holds the same 23
 cells as the Yosys netlist, so the sleep current of the macro stays at

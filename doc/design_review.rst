@@ -325,3 +325,243 @@ column extracted.
        equilibrium needed source stepping at ss_cold.
      - rsnm, access, march and wake at every corner and sample
      - no run stopped in the CI run
+
+6. Review of the complete design
+================================
+
+The complete design, with the drawn column and rail generator, was read in
+its netlists, benches, model, logic, flow, layout and documents, with short
+runs at one corner and a whole CI run. No row was found broken as measured.
+Each finding weakens what a row covers, or misleads. Findings mended so far
+name their cover and result; the others stand in ``signoff/pending`` under
+the key given, until the work that mends them lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 22 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - G1
+     - In the march's last element every read expects the word that DOUT
+       already shows, so a read whose amplifier never fires, or fires
+       without setting its latch, passes.
+     - serious
+     - Not mended yet. Every read of the march is to change every DOUT bit
+       from the previous read.
+     - pending ``review_march_reads``
+     - open
+   * - G2
+     - The logic bench never compared PEN_b and compared READY only at
+       fixed points, so a sequencer that enables the pair during
+       precharge passed with 0 failures.
+     - serious
+     - The bench holds a reference of the nine sequencer outputs, built
+       from the timing rules, and compares each with it 0.4 ps after every
+       change of either side. The model flags PEN_b low while PRE_b is
+       low. The bench runs the model bench's block runs at tt for its
+       parameters instead of a typed-in file.
+     - logic_bench; the planted logic fault; slips on copies of the RTL
+     - 0 failures on the product; see section 6.1
+   * - G3
+     - The model's access had no wordline term and took SAE to DOUT at a
+       fixed SAE delay: a weaker wordline driver moved the transistors'
+       access by +23 ps and the model's by -8 ps. It had no bit-line
+       leakage or pair-trip term.
+     - serious
+     - The column run opens its word through the decoder and fires SAE
+       from the sense chain, so SAE to DOUT is taken at the split that the
+       corner's own chain leaves. A pair run gives the trip of a released
+       column with a three-sigma pair offset, which the model holds
+       against each release-to-wordline time, and the leakage of a
+       precharged column, which the model draws while awake.
+     - model_agreement and model_read at every corner; make
+       wordline-check
+     - see section 6.2
+   * - G4
+     - The flow bench accepted a corner report with its last row cut and
+       then gave a better fast-corner slack (0.177 ns against 0.151 ns).
+     - moderate
+     - The bench requires the four sections, the same groups in each and
+       every slack with its four decimals, and checks the worst setup and
+       hold slacks against the flow's metrics.
+     - tests/flow.test, 25 cases with intact, cut and garbled reports
+     - 25 of 25 pass; the review's cut report fails with no row for CLK at
+       fast min
+   * - G5
+     - The header and rail generator block decks load ideal currents, and
+       the header's 557 to 690 mV droop is called working.
+     - moderate
+     - Not mended yet. Each block deck is to load its block with its real
+       next stage, or print and judge a bound.
+     - pending ``review_block_loads``
+     - open
+   * - G6
+     - The pair-trip figure is the bench's window ramp, printed as a trip
+       ratio even where no release happened.
+     - moderate
+     - Not mended yet in the pairleak bench. The model's pair run already
+       prints a measured trip apart from its bound, and prints nothing
+       unless the release and the pair's enable were seen.
+     - pending ``review_pair_trip``
+     - open
+   * - G7
+     - The drawn column cannot be arrayed: no wordline or control line
+       crosses it, it has no boundary, and BL carries 8.51 fF of wiring
+       against 8.96 fF on BLB.
+     - serious
+     - Not mended yet. The column is to get a boundary at its mirrored
+       pitch with every line carried edge to edge.
+     - pending ``review_column_tiling``
+     - open
+   * - G8
+     - Documents gave stale figures, the README diagram put the input
+       register on VDD, skipped checks were missing from the pending list,
+       and CI did not check Icarus, OpenROAD, FLOW_HOME or PDK_ROOT.
+     - moderate
+     - Not mended yet.
+     - pending ``review_documents``
+     - open
+   * - G9
+     - The macro benches simulate the rail generator's schematic although
+       it is drawn.
+     - moderate
+     - Not mended yet. The rail generator is to get its layout key in the
+       macro configuration.
+     - pending ``review_railgen_layout``
+     - open
+   * - G10
+     - Sleep current is judged on nominal devices only, while a 16-sample
+       mismatch run averages 496.9 nA against 474.2 nA nominal.
+     - serious
+     - Not mended yet. The sleep bench is to print each block's current,
+       the leakiest always-on parts are to be cut, and a project row is to
+       hold the mean of a mismatch run.
+     - pending ``review_sleep_mismatch``
+     - open
+
+6.1 Logic bench
+---------------
+
+The logic bench ran on the product and on four slips applied to copies of
+the RTL, each a one-line change that a designer could make. The table gives
+the failures that the bench counts, its model's rule lines included. The
+first slip is the planted logic fault of the sign-off. The other three were
+run once on this bench and on the bench before the reference was added, and
+are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - RTL
+     - Failures
+     - Rule lines
+     - Bench before
+   * - Product
+     - 0
+     - 0
+     - 0
+   * - PRE_b follows WLE alone, without waiting for DWL
+     - 13746
+     - 3001
+     - 7660
+   * - PEN_b low whenever PRE is high
+     - 6256
+     - 3128
+     - 3128
+   * - READY from SLEEP sampled at the rising edge
+     - 529
+     - 0
+     - 328
+   * - BOOST held for a whole period
+     - 141
+     - 0
+     - 0
+
+The bench before was run with the model of this design, whose new rule
+gives all 3128 of its failures in the third slip; with the model before, it
+counted none there. In that slip each overlap is counted twice, once by the
+reference and once by the rule, which adds to the figure only.
+
+
+6.2 Model
+---------
+
+With the wordline path in the column run, the model's read access is within
+1.2 (tt) to 2.5 % (ss_cold) of the macro's at the five corners (model
+bench, base run of ``make wordline-check`` on commit ead4054). With the
+wordline drivers' PMOS cut to a tenth in a copy, the wordline rises 92 to
+252 ps later and the model's access moves the same way as the macro's at
+every corner, by -1.0 to +72.0 ps against -11.1 to +119.1 ps. The datasheet,
+section 7, gives the table. The pair run's offset case trips 14.0 to 30.6 ns
+after release, 22 to 111 times the release-to-wordline time of the model's
+timed read, and the planted short-chain fault still misreads in the model.
+
+7. Review of the drawn-macro plan
+=================================
+
+The plan for the drawn macro, its views and its modes was read against the
+specification, the kit notes and the sign-off manual, and fixed. None of
+that work is built yet, so each finding stands in ``signoff/pending`` under
+the key given until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 22 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - D1
+     - The sign-off's Liberty check re-simulates every setup, hold and bus
+       bit, about 744 whole-macro runs at three corners, which puts CI at
+       140 to 175 minutes.
+     - serious
+     - The Liberty and its configuration live outside ``signoff/``, run by
+       a make target whose results are recorded. CI's length is recomputed
+       from a march on the extraction before the benches move to it.
+     - pending ``plan_liberty``
+     - not built
+   * - D2
+     - One ORFS block has one supply, so the input register cannot share
+       the sequencer's block on VDDP, and a reset by SLP is released as
+       VDDP starts to rise.
+     - serious
+     - Two ORFS blocks, the sequencer on VDD and the input register on
+       VDDP. The register's undefined start is stated, and it is loaded at
+       the first accepting edge before any consumer reads it.
+     - pending ``plan_input_register_block``
+     - not built
+   * - D3
+     - The wake budget left out the half period from the falling-edge
+       sample to the accepting edge, 18.35 ns at ss_cold and 19.65 ns for
+       a release inside the setup window of an edge.
+     - moderate
+     - SLEEP gets setup and hold about the falling edge in the datasheet,
+       and the wake bench releases SLEEP at that hold limit.
+     - pending ``plan_sleep_timing``
+     - not built
+   * - D4
+     - A 64-row column as a mode of this macro means 1,024 cells, about
+       1,070 nA of sleep current against 500 nA.
+     - serious
+     - The 64-row column is a drawn column judged as a column, not a mode
+       of the macro.
+     - pending ``plan_long_column``
+     - not built
+   * - D5
+     - A real user timed with the PDK's cells at 125 C and -40 C against a
+       macro characterised at 0 C and 70 C judges hold at no real corner.
+     - moderate
+     - Mixed corners are stated, and the macro's minimum delays get an
+       early derate from one recorded fast run at -40 C.
+     - pending ``plan_real_user``
+     - not built

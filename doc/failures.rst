@@ -582,3 +582,39 @@ limit) and keeps the clock inverter whole. Timing-driven placement removed
 the READY buffer, which left an assign in the netlist, and added four
 buffers, so it is off.
 
+
+12.5 Model without its wordline path
+------------------------------------
+
+The model's column run drove its wordline from a bench buffer and fired SAE
+a fixed 0.66 ns after it. A weaker wordline driver then moved the macro's
+access by +23 ps and the model's by -8 ps, since the model's SAE to DOUT
+never saw the smaller split that a late wordline leaves at the chain's
+firing. The column run now opens its word through the decoder and fires
+SAE from the sense chain, both from one WLE, and the model bench stops when
+its wordline-to-SAE time differs from the control run's by more than a
+tenth.
+
+12.6 Column run under a short chain
+-----------------------------------
+
+With SAE from the real chain, the planted short-chain fault made one column
+of the column run misread (2.5 mV of split at SAE, at tt), its DOUT measure
+failed and the model bench stopped, which the sign-off counts as no catch.
+The two columns read opposite data with the same amplifier, so a chain that
+fires before the split leaves one column right. The bench now takes SAE to
+DOUT from the column that read right, prints the misread bits of the column
+run, and lets the model's own rule misread; the fault gives 323 bit errors
+at tt (``signoff sim`` of the model bench on a patched copy).
+
+12.7 Line leakage below the noise at cold corners
+-------------------------------------------------
+
+The leakage of the lines, taken as the column's current less that of its
+cells alone with the lines at VDD, came out at -0.06 nA at ss_cold and
+sf_cold, where both currents are a few tens of picoamperes and their
+difference is set by other currents of the column. The model now draws the
+whole current of a precharged column from VDD, with RAIL's share only where
+the column takes current from RAIL; where the cells push more into BLB than
+BL takes, RAIL's sink absorbs it at no cost to the supply. The lines' share
+is still printed as a figure.

@@ -99,9 +99,13 @@ the wide-metal spacing finds no violation in either cell. The pictures are
 benches still take the rail generator's schematic.
 
 The model takes its parameters from block runs at each corner (the
-extracted column with the rail generator, amplifier and output latch, the
-control path, the header and rail at wake-up, and the sleep leakage of each
-part) and is held against the macro's own timed read at the same corner.
+extracted column with the rail generator, amplifier and output latch, its
+word opened through the decoder and SAE fired by the sense chain, the
+control path, the pair's trip and the column's leakage after precharge, the
+header and rail at wake-up, and the sleep leakage of each part) and is held
+against the macro's own timed read at the same corner. The logic bench
+compares every output of the sequencer with a reference at each change, on
+the model's parameters from the same block runs at tt.
 The sequencer is placed and routed by the stock ORFS flow of
 `sg13g2_stdcell` with fill cells only, and the macro benches simulate its
 routed netlist. All four planted faults were caught in the same run: the
@@ -188,12 +192,15 @@ extracted column, so `signoff sim ... --schematic`, which puts the column's
 schematic in its place, starts every cell without data and without a
 warning; use the extracted column for any bench with stored data.
 
-Two longer runs stay outside CI and record their results in the datasheet:
-`make conventional` runs the access and power benches on a variant of the
-macro with the conventional column at the five corners, and `make plots`
-redraws the datasheet's plots, for which it also needs gnuplot
-(`apt-get install gnuplot-nox`). `make plots` takes the access times from
-a sign-off run's values, named by `ACCESS_VALUES` and `ACCESS_RUN`.
+Three longer runs stay outside CI and record their results in the
+datasheet. `make conventional` runs the access and power benches on a
+variant of the macro with the conventional column at the five corners.
+`make wordline-check` runs the model bench at the five corners on the
+product and on a copy with slowed wordline drivers, and prints how the
+model's access and the macro's move (about 5 minutes on 8 cores). `make
+plots` redraws the datasheet's plots, for which it also needs gnuplot
+(`apt-get install gnuplot-nox`); it takes the access times from a sign-off
+run's values, named by `ACCESS_VALUES` and `ACCESS_RUN`.
 
 ## Layout of the repository
 
@@ -204,10 +211,10 @@ a sign-off run's values, named by `ACCESS_VALUES` and `ACCESS_RUN`.
 | `rtl/` | sequencer and input register in SystemVerilog |
 | `synth/` | Yosys script and the gate-netlist-to-SPICE writer |
 | `benches/` | ngspice testbenches, their stimulus programs and shared parts; the model's block runs and Icarus benches, the logic's bench and reset test, the flow's report reader |
-| `scripts/` | Tcl generators of the stimulus, the columns and the top level; the RSNM sweep, the conventional variant, the plots and the datasheet's tables |
+| `scripts/` | Tcl generators of the stimulus, the columns and the top level; the RSNM sweep, the conventional variant, the wordline check, the plots and the datasheet's tables |
 | `model/` | real-number SystemVerilog model of the macro |
 | `flow/` | ORFS configuration, constraints and hooks of the sequencer's flow |
 | `layout/` | Magic script of the drawn column, the own LU.b and wide-metal check, the layout picture script |
 | `signoff/` | sign-off configurations of the macro and the drawn column, the locked limits and the open items |
-| `tests/` | unit tests of the generators, the butterfly measure and the rule check, their inputs, the planted faults, and the block testbench configurations |
+| `tests/` | unit tests of the generators, the butterfly measure, the rule check and the flow bench, their inputs, the planted faults, the slowed-wordline patch, and the block testbench configurations |
 | `doc/` | datasheet, design review, design failures, crossings, the three attempt records and plots |
