@@ -357,10 +357,10 @@ level, so the model takes no rule from it.
 
 The model bench then runs the model's timed read, the same sequence as the
 access bench, and the macro's own access bench at the same corner. The model
-takes no figure from that macro run. The table gives its figures in the base
-run of ``make wordline-check`` on commit ead4054, which is the model bench
-at the five corners (model against extracted column with schematic
-periphery).
+takes no figure from that macro run. The table gives its figures in the
+whole CI run of commit 7246da0 (model against extracted column with
+schematic periphery). The base run of ``make wordline-check`` on commit
+ead4054 gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -425,18 +425,18 @@ periphery).
      - 243.7
      - 331.3
      - 251.3
-     - 255.3
+     - 255.2
 
 The model's access is within 2.6 % of the transistors at every corner,
 against the 15 % the specification allows. Its sleep current at ff_hot is
-456.2 nA against 474.2 nA in the sleep bench of the whole CI run of commit
-719c859. The model also reads both words of its timed read at every corner
+456.2 nA against 474.2 nA in the sleep bench of the same run. The model
+also reads both words of its timed read at every corner
 (row model_read), which the planted circuit fault breaks: with the sense
 chain's delayed input wired to WLE, SAE rises 0.25 ns after WLE at tt,
-before the wordline has split the lines, one column of the column run
-misreads, and the model's read counts 323 bit errors and rule lines
-(``signoff sim`` of the model bench at tt on a patched copy of commit
-ead4054).
+before the wordline has split the lines. One column of the column run then
+misreads at tt, ff_hot and fs_hot, and both resolve late, 1.4 ns after SAE,
+at the cold corners. The model's read counts 323 bit errors and rule lines
+at every corner (the fault's runs in the same CI run).
 
 The model's wordline path was checked with ``make wordline-check`` on
 commit ead4054, outside CI. It runs the model bench at the five corners on
@@ -507,9 +507,9 @@ cb_logic is compared with it 0.4 ps after every change of either. The
 model's parameters come from the model bench's block runs, which this bench
 makes again at tt. It counts every mismatch and every rule line of the model
 as a failure and finds none. The planted logic fault (precharge no longer
-waiting for DWL) gives 13746 failures (``signoff sim`` of the logic bench
-on a patched copy of commit ead4054). Three more slips, run once, are
-listed in the design review, section 6.1.
+waiting for DWL) gives 13746 failures in its run in the whole CI run of
+commit 7246da0. Three more slips, run once, are listed in the design
+review, section 6.1.
 
 The reset test drives SLEEP high with CLK low and never a clock edge, and
 checks that every output of cb_logic is then 0 or 1 at its sleep value. It
@@ -526,7 +526,7 @@ the cells' fanout limit of 8. A tree built on it added three buffers and
 two inverter copies, and 12.5 nA of sleep current at ff_hot in the sleep
 bench on that netlist (a run outside CI, extracted column, design
 failures, section 12.4). The ports stay unbuffered for the same reason. The table
-gives the flow's figures from the whole CI run of commit 719c859.
+gives the flow's figures from the whole CI run of commit 7246da0.
 
 .. list-table::
    :header-rows: 1

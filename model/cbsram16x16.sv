@@ -283,7 +283,7 @@ module cbsram16x16 (
                     spoil(row);
                 end
 
-                // Leakage and the pair's offset split the released lines; a
+                // Leakage and the pair's offset split the released lines. A
                 // pair that trips before the wordline drives them full swing
                 // against the cell, which can overwrite it.
                 if (pre_b_array === 1'b1) begin
@@ -418,8 +418,8 @@ module cbsram16x16 (
     // ------------------------------------------------------------------------
 
     // Only reads carry charge, spread over the cycle since the previous
-    // rising edge. Awake, the sixteen precharged columns leak i_precharged each;
-    // the periphery's awake leakage and the charge of a write are not
+    // rising edge. Awake, the sixteen precharged columns leak i_precharged
+    // each. The periphery's awake leakage and the charge of a write are not
     // modelled.
     real         read_current = 0.0;
     int unsigned charge_serial = 0;

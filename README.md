@@ -34,7 +34,7 @@ and Sheikholeslami, sections II and III).
 ## Results
 
 The table gives the worst figure of each row of the specification from the
-whole CI run of commit 719c859 on a clean clone, 25 December 2026, which
+whole CI run of commit 7246da0 on a clean clone, 25 December 2026, which
 ended SIGNOFF PASS on the column configuration and SIGNOFF OPEN on the
 macro configuration. The column of every macro bench is
 the flat extraction of the drawn `cb_column` (capacitance only), and every
@@ -58,7 +58,7 @@ rows "on the schematic".
 | `pair_leak` | at least 1 x | 295.8 x | ss_cold | met, extracted column |
 | `write_mismatch` (project row) | at most 0 bits | 0 bits | 80 samples | met, extracted column |
 | `column_read` (drawn column) | at most 0 bits | 0 bits | all five corners | met, extracted column and rail generator |
-| `model_agreement` | at most 15 % | 2.98 % | sf_cold | met, model against extracted column |
+| `model_agreement` | at most 15 % | 2.51 % | ss_cold | met, model against extracted column |
 | `model_read` (project row) | at most 0 bits | 0 bits | all five corners | met, model |
 | `logic_bench` | at most 0 errors | 0 errors | Icarus, RTL | met |
 | `logic_reset` | at most 0 outputs | 0 outputs | Icarus, RTL and flow netlist | met |
@@ -120,21 +120,23 @@ run.
 ## Simulation cost
 
 The macro holds 3,737 PSP devices with its logic. The whole CI run above
-took 4359 s (73 minutes) on the 8 cores of this machine, and its processes
-used 532 CPU-minutes. Its runs took the times below, on one core each
-(ngspice's own totals, and the wall time of the model's command).
+took 3693 s (62 minutes) on the 8 cores of this machine, and its processes
+used 456 CPU-minutes. Its runs took the times below, on one core each
+(ngspice's own totals, and the wall time of the commands of the model and
+logic benches).
 
 | Bench | Runs | Each | Total |
 |---|---|---|---|
-| march | 5 | 52 to 56 min | 272 min |
-| access | 85 | 61 to 88 s | 104 min |
-| wake | 5 | 14.8 to 16.8 min | 79 min |
-| pairleak | 5 | 3.7 to 4.0 min | 19 min |
-| model | 5 | 1.8 to 2.1 min | 9.6 min |
-| power | 1 | 6.5 min | 6.5 min |
-| colwrite | 80 | 2.5 to 3.5 s | 4.1 min |
-| sleep | 1 | 71 s | 1.2 min |
-| colread (column configuration) | 5 | 3.9 to 4.9 s | 0.3 min |
+| march | 5 | 44 to 47.5 min | 227 min |
+| access | 85 | 62 to 88 s | 96 min |
+| wake | 5 | 13.6 to 14.5 min | 71 min |
+| pairleak | 5 | 3.5 to 3.6 min | 18 min |
+| model | 5 | 1.8 to 2.0 min | 9.4 min |
+| power | 1 | 5.7 min | 5.7 min |
+| colwrite | 80 | 3.6 to 5.2 s | 5.4 min |
+| sleep | 1 | 65 s | 1.1 min |
+| logic | 1 | 49 s | 0.8 min |
+| colread (column configuration) | 5 | 3.8 to 5.0 s | 0.4 min |
 
 The build runs on every core and takes about a minute, and the unit tests,
 whose rule-check cases take about 2.5 minutes of KLayout, run beside the
@@ -142,10 +144,12 @@ sign-off. The march and the wake bench set the length of the run. The
 march cannot lose cycles without losing a case, and it starts first, while
 the wake bench waits for the access samples because signoff takes the rows
 in the order of the limits. Its last two runs start only when the first
-march runs end, 53 minutes into the sign-off, and end 15 minutes later. The
-planted faults then take 170 s. The short-chain fault's model runs stop
+march runs end, 43 minutes into the sign-off, and end 14 minutes later. The
+planted faults then take 168 s. The short-chain fault's model runs stop
 after the model's own read, which already misreads, so the macro's read is
-not run for them.
+not run for them. The logic bench makes the model bench's block runs at tt
+for its parameters, which costs it and its planted fault 49 s of one core
+each.
 
 The wake bench spends most of its time in its 1.05 us of sleep, where
 nothing switches but the 0.1 ns step cap still holds. In a run at tt with
@@ -157,10 +161,10 @@ so a looser cap in sleep alone is not to be had from the deck's options.
 
 This is inside the 120-minute limit of CI and under the 75 minutes that the
 project keeps the whole run under on 8 cores, and it misses the 30 minutes
-aimed at (design review, R10). An earlier whole run of the same benches,
-before the build ran on every core, the unit tests beside the sign-off and
-the model bench without the macro's read after a misread, took 83 minutes
-on 8 cores, with the march at 53 to 58 min a run. The gap to 30
+aimed at (design review, R10). The whole run of commit 719c859, with the
+same macro benches and netlists, took 73 minutes and 532 CPU-minutes on
+this machine, with the march at 52 to 56 min a run, so the same march can
+take a fifth longer from one run to the next. The gap to 30
 minutes is listed in `signoff/pending`.
 
 ## Use
@@ -184,7 +188,7 @@ Everything that CI runs, the unit tests and `signoff run` on every corner:
 
 It builds the netlists, the sequencer through its flow and the layout on
 every core, then runs the unit tests and the rule check of the column
-beside `signoff run` on both configurations, for about 73 minutes on the 8
+beside `signoff run` on both configurations, for about 62 minutes on the 8
 cores of this machine.
 
 The stimulus programs set the stored data on the node names of the
