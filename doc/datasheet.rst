@@ -289,8 +289,8 @@ reaches t_trip. A further rule flags PEN_b low while PRE_b is low, the pair
 enabled under precharge. Each rule prints a line when it fires. In sleep the
 words are kept and DOUT holds. I_VDD is the sum of the parts' sleep leakage
 in sleep. Awake, it is the leakage of the sixteen precharged columns plus
-the charge of each read spread over its cycle; the periphery's awake leakage
-and the write current are not modelled.
+the charge of each read spread over its cycle. The periphery's awake
+leakage and the write current are not modelled.
 
 The parameters come from block runs at the same corner, made by the model
 bench in CI through the corner's models and the same netlists as the macro
@@ -346,10 +346,11 @@ bench in CI through the corner's models and the same netlists as the macro
 
 The column run stops the bench when its wordline-to-SAE time differs from
 the control run's by more than a tenth, since its t_sae_dout then belongs to
-another split. Where no column of the pair run splits by 100 mV within 2 us,
+another split. Where the column with the offset does not split by 100 mV within 2 us,
 t_trip is that window, a lower bound, and the parameter file says so. In
 the runs below the offset case tripped at every corner, in 14.0 (ss_cold)
-to 30.6 ns (ff_hot), and the leakage alone at none. The wake run also gives
+to 30.6 ns (ff_hot), and the leakage alone only at ff_hot, in 350.5 ns. At
+the other corners it outlasted the window. The wake run also gives
 the rail's recovery after the boost, 4.6 to 7.8 ns (schematic rail
 generator). At ff_hot that is longer than the 5 ns boost, yet the wake bench
 reads every bit, because the pair restores the high line from any precharge
