@@ -346,7 +346,10 @@ bench in CI through the corner's models and the same netlists as the macro
 
 The column run stops the bench when its wordline-to-SAE time differs from
 the control run's by more than a tenth, since its t_sae_dout then belongs to
-another split. Where the column with the offset does not split by 100 mV within 2 us,
+another split. A column of the column run that misreads gives no SAE-to-DOUT
+time, and the other column's is taken. The bench then stops unless the
+model misreads as well, since a model that reads every bit on a misreading
+column lacks the cause. Where the column with the offset does not split by 100 mV within 2 us,
 t_trip is that window, a lower bound, and the parameter file says so. In
 the runs below the offset case tripped at every corner, in 14.0 (ss_cold)
 to 30.6 ns (ff_hot), and the leakage alone only at ff_hot, in 350.5 ns. At

@@ -60,6 +60,13 @@ if {[dict get $model model_bit_errors] == 0
     fail "the model read every bit but printed no access or wake-up time (see $dir/model.log)"
 }
 
+# The column run misreads only where its chain fires before the split, and
+# the model's own rule must then misread too; a model that reads every bit
+# on a misreading column lacks the cause.
+if {[dict get $column column_bit_errors] > 0 && [dict get $model model_bit_errors] == 0} {
+    fail "the column run misread [dict get $column column_bit_errors] bits, yet the model read every bit"
+}
+
 # ----------------------------------------------------------------------------
 # Transistors: the macro's timed read at the same corner
 # ----------------------------------------------------------------------------
