@@ -34,7 +34,7 @@ and Sheikholeslami, sections II and III).
 ## Results
 
 The table gives the worst figure of each row of the specification from the
-whole CI run of commit 7246da0 on a clean clone, 25 December 2026, which
+whole CI run of commit 136f76e on a clean clone, 25 December 2026, which
 ended SIGNOFF PASS on the column configuration and SIGNOFF OPEN on the
 macro configuration. The column of every macro bench is
 the flat extraction of the drawn `cb_column` (capacitance only), and every
@@ -120,10 +120,12 @@ run.
 ## Simulation cost
 
 The macro holds 3,737 PSP devices with its logic. The whole CI run above
-took 3693 s (62 minutes) on the 8 cores of this machine, and its processes
-used 456 CPU-minutes. Its runs took the times below, on one core each
-(ngspice's own totals, and the wall time of the commands of the model and
-logic benches).
+took 3705 s (62 minutes) on the 8 cores of this machine, and its processes
+used 451 CPU-minutes. The run of commit 7246da0 before it, whose model
+bench lacked one check of its column run, gave the same figures in 3693 s
+and 456 CPU-minutes. The runs of that earlier CI run took the times below,
+on one core each (ngspice's own totals, and the wall time of the commands
+of the model and logic benches).
 
 | Bench | Runs | Each | Total |
 |---|---|---|---|
