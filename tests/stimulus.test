@@ -99,6 +99,20 @@ test errors-swapped-words {words read in the wrong order are all wrong} -body {
     near [dict get $figures bit_errors] 48
 } -result 1
 
+# The program reads 0x00FF at 25 ns, keeps it from 34.8 ns and reads 0xFF00 at 45 ns.
+test keep-held {a word held through its window gives no error} -body {
+    set figures [simulate held kept_word.txt {{26.0 0x00FF {}} {46.0 0xFF00 {}}}]
+    list [near [dict get $figures keep_errors] 0] [expr {[dict get $figures keep_droop_mv] < 1.0}] \
+        [near [dict get $figures bit_errors] 0]
+} -result {1 1 1}
+
+test keep-glitch {a bit that drops inside the window is one error} -body {
+    set figures [simulate glitch kept_word.txt {
+        {26.0 0x00FF {}} {38.0 0x00FB {}} {40.0 0x00FF {}} {46.0 0xFF00 {}}}]
+    list [near [dict get $figures keep_errors] 1] [expr {[dict get $figures keep_droop_mv] > 1100}] \
+        [near [dict get $figures bit_errors] 0]
+} -result {1 1 1}
+
 # ----------------------------------------------------------------------------
 # Programs that must fail
 # ----------------------------------------------------------------------------
@@ -147,6 +161,18 @@ test fail-backwards {a sleep change before the last one fails} -body {
 test fail-no-start {cycles before start fail} -body {
     stimulus::run [program "cycle idle"] [file join $work out.spice]
 } -returnCodes error -match glob -result {*needs 'start'*}
+
+test fail-half-turn {under turn, a read that leaves a DOUT bit fails} -body {
+    stimulus::run [program "dout 0xFF00\nstart 5\nturn\ncycle write 0 0x00FF\ncycle write 1 0xFFFF\ncycle read 0\ncycle read 1"] [file join $work out.spice]
+} -returnCodes error -match glob -result {*read of row 1 at 35.0 ns turns 8 of 16 DOUT bits*}
+
+test fail-turn-unknown {under turn, a read with DOUT unknown before it fails} -body {
+    stimulus::run [program "start 5\nturn\ncycle write 0 0x00FF\ncycle read 0"] [file join $work out.spice]
+} -returnCodes error -match glob -result {*DOUT before it is not known*}
+
+test fail-keep-open {a keep window with no read after it fails} -body {
+    stimulus::run [program "dout 0x0000\nstart 5\ncycle write 0 0x00FF\ncycle read 0\nkeep 9.8\ncycle idle"] [file join $work out.spice]
+} -returnCodes error -match glob -result {*has no read after it*}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
