@@ -11,7 +11,7 @@ RTL       := $(wildcard rtl/*.sv)
 PROGRAMS  := $(wildcard benches/programs/*.txt)
 STIMULI   := $(patsubst benches/programs/%.txt,$(BUILD)/stimulus/%.spice,$(PROGRAMS))
 
-.PHONY: all netlists logic flow stimulus macro layout plot-layout check rules write-read test signoff sweep clean
+.PHONY: all netlists logic flow stimulus macro layout plot-layout check rules write-read march test signoff sweep clean
 
 all: netlists logic flow stimulus macro layout
 
@@ -124,8 +124,13 @@ check: stimulus
 	tclsh tests/rules.test
 	tclsh tests/flow.test
 
+# A few words through the whole macro at tt in a few minutes; the march at
+# tt alone takes most of an hour.
 write-read: all
-	signoff sim signoff/sram.toml march --corner tt
+	signoff sim tests/words.toml words --corner tt --samples 0
+
+march: all
+	signoff sim signoff/sram.toml march --corner tt --samples 0
 
 # The build runs on every core. The unit tests then run beside the sign-off,
 # since the rule check's known answers take minutes of KLayout on one core.

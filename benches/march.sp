@@ -7,9 +7,10 @@
 .include include/macro.spice
 .include ../build/stimulus/march.spice
 
-* Every word is written before it is read, so no data is set by .ic. The run
-* starts from the initial conditions rather than an operating point, which
-* costs the 3000 devices minutes to find; RAIL starts near its level.
+* Every word is written before it is read; the cells start at 0 by .ic only
+* to have a defined state. The run starts from the initial conditions rather
+* than an operating point, which costs the 3000 devices minutes to find; RAIL
+* starts near its level.
 .ic v(xmem.rail)={0.62*vdd}
 
 * ============================================================================

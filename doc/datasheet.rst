@@ -22,17 +22,18 @@ The blocks and the signals between them are shown below.
 
 ::
 
-    CLK CE WE SLEEP A[3:0] DIN[15:0]
-         |
-    cb_logic (sequencer, always on)  -- PRE PRE_b PEN_b WLE SAE_EN WEN BOOST SLP READY
-    cb_inreg (A, DIN at CLK rise, VDDP) -- AQ[3:0] DINQ[15:0]
-         |
+    CLK CE WE SLEEP A[3:0] DIN[15:0]            IBIAS (host reference, off in sleep)
+         |                                        |
+    cb_logic (sequencer, VDD, always on)  -- PRE PRE_b PEN_b WLE SAE_EN WEN BOOST SLP READY
+    cb_inreg (A, DIN at CLK rise, VDDP)   -- AQ[3:0] DINQ[15:0]
+         |                                        |
     cb_decoder (predecoders, wordline drivers, dummy wordline DWL)  -- WL[15:0]
     cb_sachain (WLE to SAE delay chain)                             -- SAE
-    cb_header (VDD to VDDP)      cb_railgen (RAIL, boost leg, MIM)  -- RAIL
+    cb_header (VDD to VDDP)
+    cb_railgen (diode, sink mirrored from IBIAS, boost leg, MIM)    -- RAIL
          |
-    16 x cb_column (cb_cond, 16 x cb_bitcell, cb_wdrv, cb_sense)   -- Q QB
-    16 x cb_dout (always-on output latch)                           -- DOUT[15:0]
+    16 x cb_column (cb_cond, 16 x cb_bitcell, cb_wdrv, cb_sense)    -- Q QB
+    16 x cb_dout (output latch, VDD, always on)                     -- DOUT[15:0]
 
 The column is drawn (section 9). Every macro figure in this datasheet is
 taken with the flat capacitance extraction of that column and with every
@@ -145,6 +146,12 @@ delay is left as margin. No bench moves an input closer than 9.7 ns before
 an edge, so the setup time is not simulated. The hold time is the one at
 which the march bench moves every input at every corner.
 
+SLEEP is sampled at the falling edge. Its setup is the input delay that the
+flow's timing of the sequencer meets at the slow Liberty corner, and is not
+simulated either. Its hold is the time after a falling edge at which the
+wake bench releases SLEEP at every corner, and where that edge does not
+sample the release, so the next falling edge does.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 20 40
@@ -154,10 +161,17 @@ which the march bench moves every input at every corner.
      - Source
    * - Setup of A, DIN, CE, WE before the CLK rising edge
      - 1.0 ns
-     - PDK Liberty, not simulated
+     - PDK Liberty, not simulated (open items)
    * - Hold of A, DIN, CE, WE after the CLK rising edge
      - 0.3 ns
      - march bench, five corners, extracted column
+   * - Setup of SLEEP before the CLK falling edge
+     - 2.5 ns
+     - the flow's timing at the slow Liberty corner, not simulated (open
+       items)
+   * - Hold of SLEEP after the CLK falling edge
+     - 0.3 ns
+     - wake bench, five corners, extracted column
    * - Read access, CLK rising edge to the last DOUT bit
      - 1.78 to 3.65 ns
      - access bench, five corners, extracted column, whole CI run of
@@ -569,7 +583,10 @@ write driver is drawn by one Magic script from plain paint. It measures
 run of commit 719c859, carries 55.3 fF of wiring capacitance, 8.5 fF
 of it on BL and 9.0 fF on BLB. The PDK's KLayout rule deck finds no error,
 LVS matches 122 devices and 28 ports, and the project's own check of LU.b and
-the wide-metal spacing finds no violation.
+the wide-metal spacing finds no violation. That check misses a jogged
+neighbour of a 45-degree line, a case its tests keep as a known miss, and
+metal density and antenna rules were not run on either drawn cell; both
+stand in the open items.
 
 .. image:: plots/cb_column.png
    :width: 60

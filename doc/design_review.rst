@@ -169,8 +169,12 @@ the march. Each is entered here with its fix.
      - A decoder that maps two addresses to one word passes checkerboard
        and the restoring march element.
      - serious
-     - After the inverse checkerboard, an element reads each word before
-       writing it and restores nothing.
+     - A march up over the checkerboard reads each word and writes its
+       inverse, and a march down reads the inverse and writes the
+       checkerboard back. A write that also lands in a second row shows at
+       that row's later read, except for a second row an odd number of rows
+       above, whose cell fights the addressed one on the lines in the same
+       read.
      - march.bit_errors (rows write_read_tt and write_read)
      - march.bit_errors 0 at all 5 corners
    * - S4
@@ -180,8 +184,10 @@ the march. Each is entered here with its fix.
      - SLEEP with CLK low clears every register of the logic, whatever its
        state. CLK must be low at power-up.
      - every macro bench starts with SLEEP high and CLK low from the
-       operating point; the Icarus reset test is not built yet
-     - not built yet: the reset test is on the pending list (logic_reset)
+       operating point; the Icarus reset test of the logic bench (row
+       logic_reset) drives SLEEP high with CLK low on the RTL and on the
+       flow's netlist
+     - logic_reset 0 outputs unknown (RTL and flow netlist)
 
 4. Changes after the first benches
 ==================================
@@ -227,7 +233,7 @@ against the specification in the same way as the findings above.
        gate on the data register saved 24 uA but broke hold at ss_cold
        and was taken out again (sections 5.7 and 4.2).
      - power.i_vdd_ua at tt (row read_current)
-     - power.i_vdd_ua 245 (tt)
+     - power.i_vdd_ua 267.3 (tt)
 
 5. Review of the first circuit
 ==============================
@@ -313,7 +319,7 @@ column extracted.
      - moderate
      - A last element reads 0x5555 against fifteen words of 0xAAAA on every
        row, so even columns read 1 against zeros and odd columns 0 against
-       ones. The element that finds aliased addresses stays.
+       ones. The march up and down over the checkerboard stays before it.
      - write_read
      - 0 bit errors at all 5 corners
    * - F9
@@ -351,10 +357,13 @@ the key given, until the work that mends them lands.
        already shows, so a read whose amplifier never fires, or fires
        without setting its latch, passes.
      - serious
-     - Not mended yet. Every read of the march is to change every DOUT bit
-       from the previous read.
-     - pending ``review_march_reads``
-     - open
+     - Every read of the march turns every DOUT bit. The march up and down
+       reads the checkerboard and its inverse in address order, and the
+       worst-leakage element reads 0x5555 and then 0xAAAA on every row. The
+       stimulus script fails a program whose read after ``turn`` leaves a
+       DOUT bit as it was.
+     - write_read at every corner; the stimulus tests
+     - march.bit_errors 0 at all 5 corners
    * - G2
      - The logic bench never compared PEN_b and compared READY only at
        fixed points, so a sequencer that enables the pair during

@@ -78,7 +78,9 @@ set lines {
     {"Wake-up, model"                   ns  model               {number [printed model $c model_wake_ns] 2}}
     {"RSNM, mean of 30 samples"         mV  "schematic cell"    {number [row rsnm_mean $c] 1}}
     {"RSNM, sigma of 30 samples"        mV  "schematic cell"    {number [row rsnm_sigma $c] 2}}
-    {"RSNM at precharge to VDD"         mV  "schematic cell"    {number [printed rsnm $c rsnm_conv_mv] 1}}
+    {"RSNM mean less 4 sigma at the corner" mV "schematic cell" {number [expr {[row rsnm_mean $c] - 4.0 * [row rsnm_sigma $c]}] 1}}
+    {"RSNM at the line level, nominal cell" mV "schematic cell" {number [printed rsnm $c rsnm_mv] 1}}
+    {"RSNM at precharge to VDD, nominal cell" mV "schematic cell" {number [printed rsnm $c rsnm_conv_mv] 1}}
     {"RSNM gain over precharge to VDD"  %   "schematic cell"    {number [row read_margin_gain $c] 2}}
     {"Pair trip time over release to WL" x  "extracted column"  {number [row pair_leak $c] 0}}
     {"Wordline low to precharge on"     ns  "extracted column"  {number [printed access $c precharge_margin_ns] 3}}
@@ -112,6 +114,22 @@ foreach line $lines {
         lappend out "     - [eval $command]"
     }
 }
+
+# How the gain and the goal are formed, from the same figures
+set low_mean  {}
+set high_sigma {}
+foreach c $corners {
+    set mean  [row rsnm_mean $c]
+    set sigma [row rsnm_sigma $c]
+    if {$low_mean eq {} || $mean < $low_mean} { set low_mean $mean; set mean_corner $c }
+    if {$high_sigma eq {} || $sigma > $high_sigma} { set high_sigma $sigma; set sigma_corner $c }
+}
+set goal [expr {$low_mean - 4.0 * $high_sigma}]
+lappend out ""
+lappend out "The gain at a corner is 100 x (RSNM at the line level - RSNM at precharge to VDD) / RSNM"
+lappend out "at precharge to VDD, both of the nominal cell. The goal of the mean less four sigma takes"
+lappend out "the lowest mean of the five corners less four times the largest sigma:"
+lappend out "[number $low_mean 1] mV ($mean_corner) - 4 x [number $high_sigma 2] mV ($sigma_corner) = [number $goal 1] mV."
 
 # ----------------------------------------------------------------------------
 # Figures at one corner

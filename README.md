@@ -16,19 +16,18 @@ and Sheikholeslami, sections II and III).
 ## Block diagram
 
 ```
- CLK CE WE SLEEP A[3:0] DIN[15:0]
-        |
-        v
- cb_logic (SystemVerilog, sg13g2 cells, always-on VDD)
-   A, DIN, CE, WE registered at CLK rise; sequencer drives
-   PRE PRE_b PEN_b WLE SAE_EN WEN BOOST SLP READY
-        | Aq
-        v
- cb_decoder: 2 x cb_predec, WLE replica, 16 + 1 x cb_wldrv --> WL[15:0], DWL (gates PRE_b)
- cb_header: VDD --> VDDP (off in sleep)
- cb_railgen: diode PMOS, mirrored sink, boost replica, MIM --> RAIL
- cb_sachain: WLE --> SAE
- 16 x cb_column: cb_cond | 16 x cb_bitcell | cb_wdrv | cb_sense --> cb_dout --> DOUT
+CLK CE WE SLEEP A[3:0] DIN[15:0]            IBIAS (host reference, off in sleep)
+     |                                        |
+cb_logic (sequencer, VDD, always on)  -- PRE PRE_b PEN_b WLE SAE_EN WEN BOOST SLP READY
+cb_inreg (A, DIN at CLK rise, VDDP)   -- AQ[3:0] DINQ[15:0]
+     |                                        |
+cb_decoder (predecoders, wordline drivers, dummy wordline DWL)  -- WL[15:0]
+cb_sachain (WLE to SAE delay chain)                             -- SAE
+cb_header (VDD to VDDP)
+cb_railgen (diode, sink mirrored from IBIAS, boost leg, MIM)    -- RAIL
+     |
+16 x cb_column (cb_cond, 16 x cb_bitcell, cb_wdrv, cb_sense)    -- Q QB
+16 x cb_dout (output latch, VDD, always on)                     -- DOUT[15:0]
 ```
 
 ## Results
@@ -177,12 +176,18 @@ machines, besides ngspice, xschem, Yosys, OpenROAD with its flow scripts
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
 on the list of open items, `signoff/pending`.
 
-The typical write and read of the whole macro (the march bench at tt):
+The main job writes four words into the whole macro at tt and reads them
+back, each read turning every DOUT bit, and prints its bit errors, the
+access time of the last two reads, the rail's range and the supply current:
 
     make write-read
 
-It runs one march at tt and prints nothing until it ends, about 50 minutes
-later on this machine.
+It takes about 4 minutes on one core of this machine. In `signoff sim` of
+that bench (extracted column) it read 0 bit errors with an access time of
+2.394 ns, and its ngspice run took 192 s. The full march at tt, which CI
+runs at every corner, takes most of an hour on its own:
+
+    make march
 
 Everything that CI runs, the unit tests and `signoff run` on every corner:
 
