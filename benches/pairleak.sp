@@ -1,4 +1,7 @@
 * pairleak.sp  leakage and pair offset against the release-to-wordline delay
+* ============================================================================
+* pairleak.sp  leakage and pair offset against the release-to-wordline delay
+* ============================================================================
 
 * ============================================================================
 * Macro: delay from precharge release to wordline rise
@@ -67,24 +70,101 @@ xkick   kick     xcol3.blb cparasitic c={kick_cap}
 * Analysis
 * ============================================================================
 
-* The trip is a split of 100 mV either way, the amplifier's budget. A ramp
-* that reaches 100 mV at 320 ns stands in where the split never gets there,
-* so the figure is then a lower bound.
-vwin    win 0 pwl(0 0 30n 0 320n 0.1 330n 0.11)
 * The step is capped at 0.1 ns. A longer step could leap over the firing
 * of the sense chain and leave a state that no shorter step continued.
-.tran 1n 330n 0 0.1n uic
-.save v(clk) v(xmem.pre_b) v(xmem.wl15) v(xcol2.bl) v(xcol2.blb) v(xcol3.bl) v(xcol3.blb) v(win)
+.tran 1n 320n 0 0.1n uic
+.save v(vbench) v(clk) v(xmem.pre_b) v(xmem.pen_b) v(xmem.wl15) v(pre_b2) v(pen_b2)
++     v(xcol2.bl) v(xcol2.blb) v(xcol3.bl) v(xcol3.blb)
 +     v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
-.meas tran t_release  when v(xmem.pre_b)='vdd/2' rise=1 td=24n
-.meas tran t_wordline when v(xmem.wl15)='vdd/2'  rise=1 td=24n
-.meas tran release_to_wordline_ns param='1e9*(t_wordline-t_release)'
-.meas tran t_trip  when par('max(abs(v(xcol2.blb)-v(xcol2.bl)),v(win))')=0.1 rise=1 td=30n
-.meas tran t_trip3 when par('max(abs(v(xcol3.blb)-v(xcol3.bl)),v(win))')=0.1 rise=1 td=30n
-.meas tran trip_ns param='1e9*t_trip-30'
-.meas tran trip_ratio param='trip_ns/release_to_wordline_ns'
-.meas tran trip_ratio_offset param='(1e9*t_trip3-30)/release_to_wordline_ns'
-.meas tran split_end_mv find par('1000*(v(xcol2.blb)-v(xcol2.bl))') at=329n
+.control
+run
+
+* Edges of the timed read and of the column's release
+let supply = v(vbench)[0]
+let half   = supply / 2
+let window_end = 320e-9
+meas tran t_release  when v(xmem.pre_b)=$&half rise=1 td=24n
+meas tran t_enable   when v(xmem.pen_b)=$&half fall=1 td=24n
+meas tran t_wordline when v(xmem.wl15)=$&half  rise=1 td=24n
+meas tran released   when v(pre_b2)=$&half rise=1 td=25n
+meas tran enabled    when v(pen_b2)=$&half fall=1 td=25n
+
+* A failed measure leaves its vector undefined, and an undefined vector
+* makes the condition false, so a run without these edges prints nothing.
+if length(t_release) = 1 & length(t_enable) = 1 & length(t_wordline) = 1 & length(released) = 1 & length(enabled) = 1 & t_wordline > t_release
+  let delay_ns  = 1e9 * (t_wordline - t_release)
+  let window_ns = 1e9 * (window_end - released)
+  echo "release_to_wordline_ns = $&delay_ns"
+else
+  echo "pairleak: the release, the pair's enable or the wordline was not seen"
+  quit 1
+end
+
+* Split of each column after the release, either way
+let split_leak   = v(xcol2.blb) - v(xcol2.bl)
+let split_offset = v(xcol3.blb) - v(xcol3.bl)
+let size_leak    = abs(split_leak)
+let size_offset  = abs(split_offset)
+meas tran start_leak   find size_leak   at=$&released
+meas tran start_offset find size_offset at=$&released
+meas tran peak_leak    max  size_leak   from=$&released to=$&window_end
+meas tran peak_offset  max  size_offset from=$&released to=$&window_end
+meas tran end_leak     find split_leak   at=$&window_end
+meas tran end_offset   find split_offset at=$&window_end
+if length(start_leak) = 1 & length(start_offset) = 1 & length(peak_leak) = 1 & length(peak_offset) = 1 & length(end_leak) = 1 & length(end_offset) = 1 & start_leak < 0.05 & start_offset < 0.05
+  let split_release = 1000 * start_leak
+  let split_end     = 1000 * end_leak
+  let split_end_offset = 1000 * end_offset
+  echo "split_release_mv = $&split_release"
+  echo "split_end_mv = $&split_end"
+  echo "split_end_offset_mv = $&split_end_offset"
+else
+  echo "pairleak: a split was not measured, or the lines were apart at the release"
+  quit 1
+end
+
+* The trip is a split of 100 mV either way, the amplifier's budget. It is
+* timed only where the split reached it inside the window. Otherwise the
+* window is a lower bound of the trip, and trip_bound = 1 says that the
+* row's trip_ratio is that bound.
+if peak_leak >= 0.1
+  meas tran trip_leak when size_leak=0.1 rise=1 td=$&released
+  if length(trip_leak) = 1
+    let trip_ns = 1e9 * (trip_leak - released)
+    let ratio   = trip_ns / delay_ns
+    echo "trip_ns = $&trip_ns"
+    echo "trip_ratio = $&ratio"
+    echo "trip_bound = 0"
+  else
+    echo "pairleak: the leakage trip was not timed"
+    quit 1
+  end
+else
+  let ratio = window_ns / delay_ns
+  echo "trip_bound_ns = $&window_ns"
+  echo "trip_ratio = $&ratio"
+  echo "trip_bound = 1"
+end
+
+* Pair offset of three sigma against the data, the same rule
+if peak_offset >= 0.1
+  meas tran trip_offset when size_offset=0.1 rise=1 td=$&released
+  if length(trip_offset) = 1
+    let trip_ns = 1e9 * (trip_offset - released)
+    let ratio   = trip_ns / delay_ns
+    echo "trip_offset_ns = $&trip_ns"
+    echo "trip_ratio_offset = $&ratio"
+  else
+    echo "pairleak: the offset trip was not timed"
+    quit 1
+  end
+else
+  let ratio = window_ns / delay_ns
+  echo "trip_offset_bound_ns = $&window_ns"
+  echo "trip_ratio_offset_bound = $&ratio"
+end
+quit 0
+.endc
 .end

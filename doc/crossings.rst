@@ -23,6 +23,10 @@ decks and ``method=gear`` option from the configuration
 does not include the locked limits, so it carries its own corners. All
 figures are schematic figures with nominal devices and no mismatch, from the
 crossings run of ``signoff sim -j 3`` on commit 845ce62, 25 December 2026.
+The header and rail generator testbenches have since been loaded with the
+macro's own VDDP periphery and with sixteen columns, and print other
+figures. They have not been run at the crossings in that form, so their
+lines below are those of the earlier decks with ideal loads.
 
 The corners of the run are listed below. The tt corner is the reference, and
 ss_cold_x is the locked ss_cold corner under its own name.

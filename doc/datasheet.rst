@@ -185,8 +185,12 @@ sample the release, so the next falling edge does.
 
 .. include:: characteristics.rst
 
-The pair trip figure is a lower bound. Where the split never reaches 100 mV,
-the bench's window ramp ends the measure at 290 ns.
+The pair trip is measured where the split of the column that leaks against
+its data reaches 100 mV within 290 ns of the release. At ff_hot it does not,
+and the bench prints the window as a lower bound with ``trip_bound = 1``.
+At the other four corners that column trips towards BL, against its own
+leakage, after 139 to 183 ns; the cause is not found yet and stands in the
+open items.
 
 The block benches were also run at the crossings that the ranges allow,
 slow and cold, fast and hot at 1.08 V, and each process corner with the

@@ -405,19 +405,31 @@ the key given, until the work that mends them lands.
      - The header and rail generator block decks load ideal currents, and
        the header's 557 to 690 mV droop is called working.
      - moderate
-     - Not mended yet. Each block deck is to load its block with its real
-       next stage, or print and judge a bound.
-     - pending ``review_block_loads``
-     - open
+     - The header deck feeds the whole VDDP periphery of the macro's top
+       level through a wake-up, a write and two reads. The rail generator
+       deck takes the line charge of sixteen schematic columns, with the
+       drawn line wiring, through ten reads and eight writes at 100 MHz.
+       Neither keeps an ideal load. The header's off current stays a bound
+       of its share of the sleep current and is named so.
+     - the header and rail generator block decks at tt, ss_cold and ff_hot
+       (``signoff sim tests/blocks.toml``, schematic)
+     - header droop 31.9 (ss_cold) to 50.0 mV (ff_hot) in the first write
+       after wake-up and 20.2 to 35.9 mV in a read; RAIL moves by -28.2
+       to +30.4 mV under the columns' return; 0 bit errors
    * - G6
      - The pair-trip figure is the bench's window ramp, printed as a trip
        ratio even where no release happened.
      - moderate
-     - Not mended yet in the pairleak bench. The model's pair run already
-       prints a measured trip apart from its bound, and prints nothing
-       unless the release and the pair's enable were seen.
-     - pending ``review_pair_trip``
-     - open
+     - The pairleak bench times the trip only where the split reaches 100
+       mV inside its window, and else prints the window as
+       ``trip_bound_ns`` with ``trip_bound = 1``, the row's figure then
+       being that lower bound. It prints nothing and fails unless the
+       macro's precharge release, the pair's enable and the wordline, and
+       the column's own release and enable, were seen. A run with the
+       column's release held low failed.
+     - pair_leak at every corner
+     - trip measured at four corners, 300.1 (ss_cold) to 518.0 (tt); a
+       bound of 1400.2 at ff_hot (pairleak bench, five corners)
    * - G7
      - The drawn column cannot be arrayed: no wordline or control line
        crosses it, it has no boundary, and BL carries 8.51 fF of wiring
@@ -432,9 +444,17 @@ the key given, until the work that mends them lands.
        register on VDD, skipped checks were missing from the pending list,
        and CI did not check Icarus, OpenROAD, FLOW_HOME or PDK_ROOT.
      - moderate
-     - Not mended yet.
-     - pending ``review_documents``
-     - open
+     - The stale entries are renewed from the last CI run. Both block
+       diagrams show the input register on VDDP and the IBIAS pin into the
+       rail generator. The open items list the unsimulated setup times, the
+       rule check's known miss and the density and antenna rules not run,
+       and the datasheet names each beside its claim. The characteristics
+       table shows how the gain and the mean less four sigma are formed.
+       ``.ci/run`` checks Icarus, OpenROAD, FLOW_HOME and PDK_ROOT first.
+     - reading; ``.ci/run`` without OpenROAD on its path, with FLOW_HOME
+       on a missing folder and with PDK_ROOT on a folder without the PDK
+     - each of the three runs stopped at its start with a message naming
+       the missing part
    * - G9
      - The macro benches simulate the rail generator's schematic although
        it is drawn.

@@ -227,5 +227,5 @@ run's values, named by `ACCESS_VALUES` and `ACCESS_RUN`.
 | `flow/` | ORFS configuration, constraints and hooks of the sequencer's flow |
 | `layout/` | Magic script of the drawn column, the own LU.b and wide-metal check, the layout picture script |
 | `signoff/` | sign-off configurations of the macro and the drawn column, the locked limits and the open items |
-| `tests/` | unit tests of the generators, the butterfly measure, the rule check and the flow bench, their inputs, the planted faults, the slowed-wordline patch, and the block testbench configurations |
+| `tests/` | unit tests of the generators, the butterfly measure, the rule check and the flow bench, their inputs, the planted faults, the slowed-wordline patch, and the configurations of the block testbenches and of the four-word bench |
 | `doc/` | datasheet, design review, design failures, crossings, the three attempt records and plots |
