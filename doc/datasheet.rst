@@ -149,8 +149,9 @@ which the march bench moves every input at every corner.
 SLEEP is sampled at the falling edge. Its setup is the input delay that the
 flow's timing of the sequencer meets at the slow Liberty corner, and is not
 simulated either. Its hold is the time after a falling edge at which the
-wake bench releases SLEEP at every corner, and where that edge does not
-sample the release, so the next falling edge does.
+wake bench releases SLEEP at every corner. That edge does not sample the
+release: READY rises 0.37 (ff_hot) to 0.85 ns (ss_cold) after the next
+falling edge, E0, at each of the bench's three wake-ups.
 
 .. list-table::
    :header-rows: 1

@@ -535,9 +535,9 @@ timed read, and the planted short-chain fault still misreads in the model.
 =================================
 
 The plan for the drawn macro, its views and its modes was read against the
-specification, the kit notes and the sign-off manual, and fixed. None of
-that work is built yet, so each finding stands in ``signoff/pending`` under
-the key given until it lands.
+specification, the kit notes and the sign-off manual, and fixed. Apart from
+D3 and the open case below it, that work is not built yet, so each other
+finding stands in ``signoff/pending`` under the key given until it lands.
 
 .. list-table::
    :header-rows: 1
@@ -575,9 +575,24 @@ the key given until it lands.
        a release inside the setup window of an edge.
      - moderate
      - SLEEP gets setup and hold about the falling edge in the datasheet,
-       and the wake bench releases SLEEP at that hold limit.
-     - pending ``plan_sleep_timing``
-     - not built
+       and the wake bench releases SLEEP at that hold limit, 0.3 ns after a
+       falling edge, at each of its three wake-ups. Row sleep_hold holds
+       READY's rise after the next falling edge, E0.
+     - wake_time and sleep_hold at every corner
+     - wake.wake_ns 16.48 (ff_hot) to 18.43 ns (ss_cold); READY rises
+       0.37 (ff_hot) to 0.85 ns (ss_cold) after E0 (wake bench, five
+       corners)
+   * - open
+     - Whether the DOUT latches, released at the same sample as the header
+       while the amplifier outputs sit near 0 V, keep the last word until
+       the first read after a wake-up.
+     - moderate
+     - The wake bench holds each DOUT bit on its side of VDD/2 from sleep
+       entry, or from the start, to the first read after each of its three
+       wake-ups (the stimulus program's keep windows).
+     - dout_keep at every corner
+     - wake.keep_errors 0; the most a kept bit moved is 0.77 (ss_cold) to
+       1.56 mV (ff_hot) (wake bench, five corners)
    * - D4
      - A 64-row column as a mode of this macro means 1,024 cells, about
        1,070 nA of sleep current against 500 nA.

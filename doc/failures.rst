@@ -618,3 +618,35 @@ whole current of a precharged column from VDD, with RAIL's share only where
 the column takes current from RAIL; where the cells push more into BLB than
 BL takes, RAIL's sink absorbs it at no cost to the supply. The lines' share
 is still printed as a figure.
+
+13. Benches that can fail
+=========================
+
+13.1 Wake bench without its step cap
+------------------------------------
+
+The wake bench was run without its 0.1 ns step cap, with a new host
+reference that steers a plain 5 uA source between the diode and the host's
+supply instead of a B-source on a tanh of SLEEP. At tt and fs_hot it still
+stopped with a time step too small, 1.7 and 2.3 ns after the read at 115 ns,
+where the sense chain fires, and at sf_cold at 1267 ns. ngspice names the
+first unconverged node in its order, which had been the host's; with 34
+macro nodes put ahead of it the stop came at the same instant and named the
+first of them, so the breakdown is not the host's. Caps of 0.5 and 0.2 ns
+stopped at the same read, and at the default tolerance the run without a cap
+stopped at sf_cold and gave a keep droop 21 % above the capped run's at
+fs_hot. The bench keeps the 0.1 ns cap and the tolerance of 2e-3; the cause
+of the stop at the firing is not found.
+
+13.2 Block decks on their real loads
+------------------------------------
+
+The header deck's first run on the macro's periphery woke VDDP from near VDD
+(0.657 ns at tt): its start leaves SLP low for the first picoseconds, so the
+header was on. An ideal switch now holds VDDP at 0 V until 9 ns, and the
+edges are taken after 9 ns, since at ff_hot the start-up fall of SLP had
+been taken for the wake-up (11.2 ns). In the rail generator deck the
+average of the return current followed the step cap, 3.39 uA at a 1 ns cap
+against 2.78 uA at 0.1 ns; the charge is now integrated on a capacitor under
+a 0.1 ns cap. A Tcl substitution in its control section had left every write
+check unrun (16 column errors at tt) until it was written ``{$col}``.
