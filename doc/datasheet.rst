@@ -136,6 +136,46 @@ The release of SLEEP is sampled at the falling edge. The boost leg of the
 rail generator then runs through the low phase, READY rises, and the first
 access is accepted at the next rising edge.
 
+The sleep current at ff_hot divides among the blocks as the table below
+gives, from the sleep_parts bench, which holds the sleep bench's state on a
+copy of the top level with a VDD pin for each block (nominal devices,
+extracted column, whole CI run named in the README). The blocks add up to
+the macro's own figure within 0.001 %. The always-on parts were cut for
+this margin: the sequencer has a buf_1 clock buffer of its own on VDD while
+the input register's buf_4 moved to VDDP, the header is 150/0.30 um in place
+of 100/0.20 um, and each keeper pull-down of the DOUT latch is two devices in
+series.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Block
+     - Sleep current (nA)
+   * - Array, sixteen columns on VDD
+     - 215.4
+   * - Sequencer
+     - 127.7
+   * - Header, with the VDDP decoupling still settling
+     - 51.9
+   * - Sixteen DOUT latches
+     - 30.8
+   * - Drivers of PRE_b, PEN_b and SLP
+     - 18.7
+   * - Sequencer's clock buffer
+     - 3.6
+   * - Rail generator, VDD part
+     - 1.4
+   * - IBIAS, host reference off
+     - 0.2
+   * - Sum
+     - 449.8
+
+Leakage grows as the threshold falls, so a fixed-seed mismatch run of 16
+samples at ff_hot averages more than the nominal figure. The project row
+sleep_current_mismatch holds that mean at 475 nA or less, 5 % under the
+limit.
+
 4. Timing
 =========
 
@@ -208,7 +248,8 @@ sample takes 3.731 ns at ss_cold.
 
 The second plot gives the sleep current against temperature at ff_hot and
 tt (``make plots``, sleep bench at 0, 25, 50 and 70 C, commit 719c859,
-extracted column). At tt below 50 C the current has not settled inside the
+extracted column). It was drawn before the always-on cuts of section 3.2,
+which took 24 nA off the figure at ff_hot, and has not been redrawn since. At tt below 50 C the current has not settled inside the
 bench's window, which the two windows drawn show, so those points are not
 settled figures.
 

@@ -467,11 +467,16 @@ the key given, until the work that mends them lands.
      - Sleep current is judged on nominal devices only, while a 16-sample
        mismatch run averages 496.9 nA against 474.2 nA nominal.
      - serious
-     - Not mended yet. The sleep bench is to print each block's current,
-       the leakiest always-on parts are to be cut, and a project row is to
-       hold the mean of a mismatch run.
-     - pending ``review_sleep_mismatch``
-     - open
+     - The sleep_parts bench gives each block's current from a copy of the
+       top level with a VDD pin for each block. The always-on clock buffer
+       now drives the sequencer alone as a buf_1, the input register's
+       buf_4 moved to VDDP, the header went to 150/0.30 um and the DOUT
+       keepers' pull-downs to two devices in series. Row
+       sleep_current_mismatch holds the mean of 16 samples at ff_hot at 475
+       nA or less.
+     - sleep_current, sleep_current_mismatch and sleep_parts at ff_hot
+     - nominal 450.0 nA, mean of 16 samples 471.8 nA (sleep bench, ff_hot,
+       extracted column)
 
 6.1 Logic bench
 ---------------

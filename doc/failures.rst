@@ -650,3 +650,26 @@ average of the return current followed the step cap, 3.39 uA at a 1 ns cap
 against 2.78 uA at 0.1 ns; the charge is now integrated on a capacitor under
 a 0.1 ns cap. A Tcl substitution in its control section had left every write
 check unrun (16 column errors at tt) until it was written ``{$col}``.
+
+13.3 Sleep current under mismatch
+---------------------------------
+
+A fixed-seed mismatch run of 16 samples at ff_hot averaged 496.9 nA against
+474.2 nA nominal, since leakage grows as the threshold falls, which left the
+mean under 1 % from the 500 nA limit. The blocks' shares showed the
+always-on buf_4 clock buffer at 12.8 nA, the header at 63.8 nA and the DOUT
+latches at 34.1 nA. The sequencer now has a buf_1 of its own on VDD, the
+input register's 20 flops a buf_4 on VDDP, the header 150/0.30 um in place
+of 100/0.20 um, and each keeper pull-down of the DOUT latch a second device
+in series. The nominal figure fell to 450.0 nA and the mean to 471.8 nA
+(sleep bench, ff_hot, 16 samples, extracted column).
+
+13.4 Block currents by probe
+----------------------------
+
+ngspice's current probes reach only instances of the deck's top level, by
+pin number, so they could not split the macro's VDD. A 0 V source in each
+block's VDD behind the macro's one pin made the sleep run so slow that it
+reached signoff's 30-minute limit, where a copy of the top level with a VDD
+pin for each block took about two minutes. That copy is now written by the
+top level's own script and run once at ff_hot beside the macro.

@@ -17,10 +17,10 @@ set_timing_derate -late  1.05
 # Drivers and loads
 # ----------------------------------------------------------------------------
 
-# CLK comes from the macro's buf_4 clock buffer. The host's drivers of CE, WE
-# and SLEEP are unknown, so a buf_1 stands in for them and for the dummy
-# wordline driver.
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports CLK]
+# CLK comes from the macro's buf_1 clock buffer on VDD, which drives the
+# sequencer alone. The host's drivers of CE, WE and SLEEP are unknown, so a
+# buf_1 stands in for them and for the dummy wordline driver.
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports CLK]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {CE WE SLEEP DWL}]
 
 # Loads in pF: the input of each line driver or block plus a few fF of wire.

@@ -14,7 +14,7 @@ T {SETA SETB RSTA RSTB 0.50/0.13: write stacks, no contention to beat} 960 -30 0
 T {SETB and RSTB on the opposite output: Q and QB both low at wake-up write nothing} 960 0 0 0 0.25 0.25 {}
 T {KFC KBC 0.60/0.13: SET and RST cut the keeper pull-up they would fight} 960 30 0 0 0.25 0.25 {}
 T {KFP KBP 0.60/0.20: keeper pull-up, raises KEEPB after a reset} 960 60 0 0 0.25 0.25 {}
-T {KFN KBN 0.15/0.13: keeper pull-down, minimum} 960 90 0 0 0.25 0.25 {}
+T {KFN KFS KBN KBS 0.15/0.13: keeper pull-downs, minimum, two in series to leak a third of one in sleep} 960 90 0 0 0.25 0.25 {}
 T {OUTP 1.20/0.20, OUTN 0.50/0.13: 20 fF and one buffer input, a light KEEPB load for a sharp edge} 960 120 0 0 0.25 0.25 {}
 C {ipin.sym} 20 -180 0 0 {name=p1 lab=Q}
 C {ipin.sym} 20 -150 0 0 {name=p2 lab=QB}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 120 540 0 1 {name=l52 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 540 0 0 {name=KFN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 510 0 1 {name=l53 lab=KEEPB}
 C {lab_pin.sym} 280 540 0 0 {name=l54 lab=KEEP}
-C {lab_pin.sym} 320 570 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 320 570 0 1 {name=l55 lab=FS}
 C {lab_pin.sym} 320 540 0 1 {name=l56 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 540 0 0 {name=KBP l=0.20u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 510 0 1 {name=l57 lab=VDD}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 720 540 0 1 {name=l64 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=KBN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 670 0 1 {name=l65 lab=KEEP}
 C {lab_pin.sym} 80 700 0 0 {name=l66 lab=KEEPB}
-C {lab_pin.sym} 120 730 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 120 730 0 1 {name=l67 lab=BS}
 C {lab_pin.sym} 120 700 0 1 {name=l68 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 700 0 0 {name=OUTP l=0.20u w=1.20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 670 0 1 {name=l69 lab=VDD}
@@ -117,3 +117,13 @@ C {lab_pin.sym} 520 670 0 1 {name=l73 lab=DOUT}
 C {lab_pin.sym} 480 700 0 0 {name=l74 lab=KEEPB}
 C {lab_pin.sym} 520 730 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 520 700 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 700 0 0 {name=KFS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 670 0 1 {name=l77 lab=FS}
+C {lab_pin.sym} 680 700 0 0 {name=l78 lab=KEEP}
+C {lab_pin.sym} 720 730 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 720 700 0 1 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 860 0 0 {name=KBS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 830 0 1 {name=l81 lab=BS}
+C {lab_pin.sym} 80 860 0 0 {name=l82 lab=KEEPB}
+C {lab_pin.sym} 120 890 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 120 860 0 1 {name=l84 lab=VSS}

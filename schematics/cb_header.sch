@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {cb_header.sch: periphery power switch and VDDP decap} 0 -400 0 0 0.4 0.4 {}
-T {MH 100/0.20, 50 fingers: L 0.20 for 2.4x the on/off ratio of 0.13; W sets 51 nA off at ff_hot} 420 -320 0 0 0.25 0.25 {}
+T {MH 150/0.30, 50 fingers: L 0.30 leaks 36 nA off at ff_hot against 48 nA at 100/0.20, and W gives 7 % more on-current at ss_cold} 420 -320 0 0 0.25 0.25 {}
 T {CD 2 x 35/35 um MIM to VDD (3.7 pF): the largest that keeps wake under 2 ns at ss_cold} 420 -290 0 0 0.25 0.25 {}
 T {The decap returns to VDD because the header has no VSS pin; VDD is as quiet an AC ground} 420 -260 0 0 0.25 0.25 {}
 C {iopin.sym} 20 -340 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 20 -310 0 0 {name=p2 lab=VDDP}
 C {ipin.sym} 20 -280 0 0 {name=p3 lab=SLP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MH l=0.20u w=100u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MH l=0.30u w=150u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 80 -100 0 0 {name=l2 lab=SLP}
 C {lab_pin.sym} 120 -70 0 1 {name=l3 lab=VDDP}

@@ -16,6 +16,8 @@
 #   keep NS                           DOUT must hold the last word read from NS after the last
 #                                     edge up to the rising edge of the next read
 #   turn                              every later read must turn every DOUT bit
+#   copy INSTANCE PREFIX              stored data and DOUT set in a second macro too,
+#                                     whose DOUT pins are PREFIX0 to PREFIX15
 #   mark NAME                         .param NAME is the time of the last rising edge
 
 namespace eval stimulus {
@@ -35,7 +37,7 @@ proc stimulus::reset {} {
         clk {}  ce {}  we {}  sleep {}  address {}  din {}
         ic {}  checks {}  figures {}  marks {}  last_read {}  last_sleep_fall {}
         sleep_level 1  memory {}  dout {}  pending_address 0  pending_din 0
-        keep {}  windows {}  turn 0
+        keep {}  windows {}  turn 0  copies {}
     }
     set state(memory) [lrepeat 16 {}]
 }
@@ -162,6 +164,15 @@ proc stimulus::cmd_keep {ns} {
     if {$state(last_read) eq {}} { fail "'keep' comes before any word was read" }
     if {$state(keep) ne {}} { fail "'keep' is given again before a read ends the last one" }
     set state(keep) [list [expr {$state(edge) + [number $ns keep]}] $state(last_read)]
+}
+
+proc stimulus::cmd_copy {instance prefix} {
+    variable state
+    foreach name [list $instance $prefix] {
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} { fail "'$name' is not a node or instance name" }
+    }
+    if {$instance eq "xmem" || [dict exists $state(copies) $instance]} { fail "copy '$instance' is given twice" }
+    dict set state(copies) $instance $prefix
 }
 
 proc stimulus::cmd_turn {} {
@@ -347,24 +358,29 @@ proc stimulus::emit {output source} {
     # The columns are the flat extraction of the drawn column, whose cell
     # nodes are named XC<row>_Q and XC<row>_QB.
     lappend lines "* Stored data"
-    set row 0
-    foreach word [initial_memory] {
-        if {$word ne {}} {
-            for {set bit 0} {$bit < $width} {incr bit} {
-                set one [expr {($word >> $bit) & 1}]
-                lappend lines [format ".ic v(xmem.xcol%d.xc%d_q)=%s v(xmem.xcol%d.xc%d_qb)=%s" \
-                    $bit $row [expr {$one ? {{vdd}} : 0}] $bit $row [expr {$one ? 0 : {{vdd}}}]]
+    set macros [dict merge [dict create xmem dout] $state(copies)]
+    dict for {instance prefix} $macros {
+        set row 0
+        foreach word [initial_memory] {
+            if {$word ne {}} {
+                for {set bit 0} {$bit < $width} {incr bit} {
+                    set one [expr {($word >> $bit) & 1}]
+                    lappend lines [format ".ic v(%s.xcol%d.xc%d_q)=%s v(%s.xcol%d.xc%d_qb)=%s" \
+                        $instance $bit $row [expr {$one ? {{vdd}} : 0}] \
+                        $instance $bit $row [expr {$one ? 0 : {{vdd}}}]]
+                }
             }
+            incr row
         }
-        incr row
-    }
-    if {$state(dout) ne {}} {
-        # The latch's own nodes too: DOUT alone lets the keeper settle either way.
-        for {set bit 0} {$bit < $width} {incr bit} {
-            set one [expr {($state(dout) >> $bit) & 1}]
-            set high {{vdd}}
-            lappend lines [format ".ic v(dout%d)=%s v(xmem.xout%d.keepb)=%s v(xmem.xout%d.keep)=%s" \
-                $bit [expr {$one ? $high : 0}] $bit [expr {$one ? 0 : $high}] $bit [expr {$one ? $high : 0}]]
+        if {$state(dout) ne {}} {
+            # The latch's own nodes too: DOUT alone lets the keeper settle either way.
+            for {set bit 0} {$bit < $width} {incr bit} {
+                set one [expr {($state(dout) >> $bit) & 1}]
+                set high {{vdd}}
+                lappend lines [format ".ic v(%s%d)=%s v(%s.xout%d.keepb)=%s v(%s.xout%d.keep)=%s" \
+                    $prefix $bit [expr {$one ? $high : 0}] $instance $bit [expr {$one ? 0 : $high}] \
+                    $instance $bit [expr {$one ? $high : 0}]]
+            }
         }
     }
     lappend lines ""

@@ -162,6 +162,20 @@ test fail-no-start {cycles before start fail} -body {
     stimulus::run [program "cycle idle"] [file join $work out.spice]
 } -returnCodes error -match glob -result {*needs 'start'*}
 
+test copy-data {a copy holds the same stored word and DOUT as the macro} -body {
+    set output [file join $work copy.spice]
+    stimulus::run [program "word 3 0x0001\ndout 0x0002\ncopy xsplit sdout\nstart 5\ncycle idle"] $output
+    set handle [open $output]
+    set text [read $handle]
+    close $handle
+    list [regexp {v\(xmem\.xcol0\.xc3_q\)=\{vdd\}} $text] [regexp {v\(xsplit\.xcol0\.xc3_q\)=\{vdd\}} $text] \
+        [regexp {v\(sdout1\)=\{vdd\} v\(xsplit\.xout1\.keepb\)=0} $text] [regexp {v\(sdout0\)=0} $text]
+} -result {1 1 1 1}
+
+test fail-copy-twice {a copy named twice fails} -body {
+    stimulus::run [program "copy xsplit sdout\ncopy xsplit sdout\nstart 5\ncycle idle"] [file join $work out.spice]
+} -returnCodes error -match glob -result {*copy 'xsplit' is given twice*}
+
 test fail-half-turn {under turn, a read that leaves a DOUT bit fails} -body {
     stimulus::run [program "dout 0xFF00\nstart 5\nturn\ncycle write 0 0x00FF\ncycle write 1 0xFFFF\ncycle read 0\ncycle read 1"] [file join $work out.spice]
 } -returnCodes error -match glob -result {*read of row 1 at 35.0 ns turns 8 of 16 DOUT bits*}

@@ -32,10 +32,11 @@ xbdin   din      low_s    vbench 0 sg13g2_buf_1
 * Periphery as in the macro
 * ============================================================================
 
-xdclk   clock  clk  vdd 0 sg13g2_buf_4
+xdclk   clock      clk  vdd  0 sg13g2_buf_1
+xdclkr  clock_reg  clk  vddp 0 sg13g2_buf_4
 xlogic  clock ce we sleep dwl pre_l pre_b_l pen_b_l wle sae_en wen_l boost slp_l ready clear load
 +       vdd 0 cb_logic
-xinreg  clock clear load adr adr adr adr
+xinreg  clock_reg clear load adr adr adr adr
 +       din din din din din din din din din din din din din din din din
 +       aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 +       vddp 0 cb_inreg

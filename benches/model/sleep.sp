@@ -32,7 +32,7 @@ xbhigh  high     high_src vbench 0 sg13g2_buf_4
 * ============================================================================
 
 * Logic with its clock buffer and the line drivers on VDD, clock low
-xdclk   clock  low   vlogic 0 sg13g2_buf_4
+xdclk   clock  low   vlogic 0 sg13g2_buf_1
 xlogic  clock high high high dwl pre_l pre_b_l pen_b_l wle sae_en wen_l boost slp_l ready clear load
 +       vlogic 0 cb_logic
 xdpreb  pre_b  pre_b_l  vlogic 0 sg13g2_buf_2
