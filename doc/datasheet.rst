@@ -655,7 +655,11 @@ its schematic.
 ==============
 
 The rows not met are listed in signoff/pending, which CI prints with each
-run. They are the three below.
+run. They are the three below. The same list holds the plan's sleep budget,
+which the nominal figure misses, the checks that are not simulated or not
+run (the setup times, the rule check's known miss, and the density and
+antenna rules), the bench findings not yet explained, the review findings
+not yet mended, and the runs outside CI made before the present design.
 
 .. list-table::
    :header-rows: 1

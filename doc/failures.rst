@@ -673,3 +673,14 @@ block's VDD behind the macro's one pin made the sleep run so slow that it
 reached signoff's 30-minute limit, where a copy of the top level with a VDD
 pin for each block took about two minutes. That copy is now written by the
 top level's own script and run once at ff_hot beside the macro.
+
+13.5 Model control run under the split clock
+--------------------------------------------
+
+The whole CI run of commit 0ea69b3 stopped the model bench's control run at
+sf_cold with a time step too small at the bench's clock buffer, 27.2 ns in,
+after the clock buffer had been split in that deck without the top level's
+wire loads; model_agreement and model_read had no figure at sf_cold, and the
+planted short-chain fault could catch nothing. The two clock nets now carry
+the top level's 10 fF each, and the model bench runs at all five corners
+(``signoff sim`` of the model bench, model_agreement 0.37 to 1.78 %).

@@ -82,6 +82,12 @@ xwpenb  pen_b  0 cparasitic c=32f
 xwwen   wen    0 cparasitic c=37f
 xwslp   slp    0 cparasitic c=16f
 
+* The two clock nets carry the top level's 10 fF each. Without them the
+* split clock stopped this run at sf_cold with a time step too small at
+* the bench's clock buffer.
+xwclock clock     0 cparasitic c=10f
+xwclkr  clock_reg 0 cparasitic c=10f
+
 * ============================================================================
 * Analysis
 * ============================================================================

@@ -157,8 +157,11 @@ nothing switches but the 0.1 ns step cap still holds. In a run at tt with
 ngspice's accounting (`signoff sim` of the wake bench on commit 94ea9aa,
 extracted column, with `.option acct` added to a copy of its deck), it took
 14,520 time points over its 1330 ns, of which the cap alone asks for 13,300,
-and 10,500 of those through the sleep. ngspice keeps one cap through a run,
-so a looser cap in sleep alone is not to be had from the deck's options.
+and 10,500 of those through the sleep. Without the cap, or with a cap of
+0.5 or 0.2 ns, the bench stopped with a time step too small at the firing of
+the sense chain at tt and fs_hot, also with a host reference that steers a
+plain current in place of the earlier B-source (design failures, section
+13.1), so it keeps the cap.
 
 This is inside the 120-minute limit of CI and under the 75 minutes that the
 project keeps the whole run under on 8 cores, and it misses the 30 minutes
