@@ -190,8 +190,9 @@ SLEEP is sampled at the falling edge. Its setup is the input delay that the
 flow's timing of the sequencer meets at the slow Liberty corner, and is not
 simulated either. Its hold is the time after a falling edge at which the
 wake bench releases SLEEP at every corner. That edge does not sample the
-release: READY rises 0.37 (ff_hot) to 0.85 ns (ss_cold) after the next
-falling edge, E0, at each of the bench's three wake-ups.
+release: READY rises 0.37 (ff_hot) to 0.89 ns (ss_cold) after the next
+falling edge, E0, at each of the bench's three wake-ups (whole CI run of
+commit 0ea69b3).
 
 .. list-table::
    :header-rows: 1
@@ -214,15 +215,22 @@ falling edge, E0, at each of the bench's three wake-ups.
      - 0.3 ns
      - wake bench, five corners, extracted column
    * - Read access, CLK rising edge to the last DOUT bit
-     - 1.78 to 3.65 ns
+     - 1.77 to 3.65 ns
      - access bench, five corners, extracted column, whole CI run of
-       commit 719c859
-   * - Wake-up, SLEEP release to the first valid DOUT
-     - 16.6 to 18.5 ns
+       commit 0ea69b3
+   * - Wake-up, SLEEP released at its hold limit, to the first valid DOUT
+     - 16.5 to 18.5 ns
      - wake bench, five corners, extracted column, same run
 
 5. Characteristics
 ==================
+
+The table below comes from the last whole CI run that gave every figure, of
+commit 136f76e, before the always-on cuts of section 3.2, the wake bench's
+release at the hold limit and the pair bench's measured trip. The whole CI
+run of commit 0ea69b3 after them gave the worst figures of the README's
+results, with read access and wake-up within 0.11 ns and sleep current
+24 nA lower.
 
 .. include:: characteristics.rst
 
@@ -230,8 +238,8 @@ The pair trip is measured where the split of the column that leaks against
 its data reaches 100 mV within 290 ns of the release. At ff_hot it does not,
 and the bench prints the window as a lower bound with ``trip_bound = 1``.
 At the other four corners that column trips towards BL, against its own
-leakage, after 139 to 183 ns; the cause is not found yet and stands in the
-open items.
+leakage, after 145 to 184 ns (whole CI run of commit 0ea69b3); the cause is
+not found yet and stands in the open items.
 
 The block benches were also run at the crossings that the ranges allow,
 slow and cold, fast and hot at 1.08 V, and each process corner with the

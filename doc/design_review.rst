@@ -428,8 +428,8 @@ the key given, until the work that mends them lands.
        the column's own release and enable, were seen. A run with the
        column's release held low failed.
      - pair_leak at every corner
-     - trip measured at four corners, 300.1 (ss_cold) to 518.0 (tt); a
-       bound of 1400.2 at ff_hot (pairleak bench, five corners)
+     - trip measured at four corners, 316.7 (ss_cold) to 523.1 (tt); a
+       bound of 1407.6 at ff_hot
    * - G7
      - The drawn column cannot be arrayed: no wordline or control line
        crosses it, it has no boundary, and BL carries 8.51 fF of wiring
@@ -475,8 +475,8 @@ the key given, until the work that mends them lands.
        sleep_current_mismatch holds the mean of 16 samples at ff_hot at 475
        nA or less.
      - sleep_current, sleep_current_mismatch and sleep_parts at ff_hot
-     - nominal 450.0 nA, mean of 16 samples 471.8 nA (sleep bench, ff_hot,
-       extracted column)
+     - nominal 450.0 nA, mean of 16 samples 472.1 nA; the blocks add up
+       to the macro's figure within 0.001 %
 
 6.1 Logic bench
 ---------------
@@ -584,9 +584,8 @@ finding stands in ``signoff/pending`` under the key given until it lands.
        falling edge, at each of its three wake-ups. Row sleep_hold holds
        READY's rise after the next falling edge, E0.
      - wake_time and sleep_hold at every corner
-     - wake.wake_ns 16.48 (ff_hot) to 18.43 ns (ss_cold); READY rises
-       0.37 (ff_hot) to 0.85 ns (ss_cold) after E0 (wake bench, five
-       corners)
+     - wake.wake_ns 16.50 (ff_hot) to 18.47 ns (ss_cold); READY rises
+       0.37 (ff_hot) to 0.89 ns (ss_cold) after E0
    * - open
      - Whether the DOUT latches, released at the same sample as the header
        while the amplifier outputs sit near 0 V, keep the last word until
@@ -596,8 +595,8 @@ finding stands in ``signoff/pending`` under the key given until it lands.
        entry, or from the start, to the first read after each of its three
        wake-ups (the stimulus program's keep windows).
      - dout_keep at every corner
-     - wake.keep_errors 0; the most a kept bit moved is 0.77 (ss_cold) to
-       1.56 mV (ff_hot) (wake bench, five corners)
+     - wake.keep_errors 0 at all 5 corners; the most a kept bit moved is
+       0.84 (sf_cold) to 1.30 mV (ff_hot)
    * - D4
      - A 64-row column as a mode of this macro means 1,024 cells, about
        1,070 nA of sleep current against 500 nA.

@@ -33,38 +33,48 @@ cb_railgen (diode, sink mirrored from IBIAS, boost leg, MIM)    -- RAIL
 ## Results
 
 The table gives the worst figure of each row of the specification from the
-whole CI run of commit 136f76e on a clean clone, 25 December 2026, which
-ended SIGNOFF PASS on the column configuration and SIGNOFF OPEN on the
-macro configuration. The column of every macro bench is
-the flat extraction of the drawn `cb_column` (capacitance only), and every
-other block is a schematic with estimated wire loads, so signoff marks the
-rows "on the schematic".
+whole CI run of commit 0ea69b3 on a clean clone, 26 December 2026. It ended
+SIGNOFF PASS on the column configuration and SIGNOFF FAIL on the macro
+configuration: the model bench's control run stopped at sf_cold with a time
+step too small, so model_agreement and model_read had no figure there and
+the planted short-chain fault could catch nothing. Commit 2d4000d gives that
+run's clock nets the top level's wire loads (design failures, section 13.5).
+The model rows below come from `signoff sim` of the model bench on it at
+the five corners, and the logic bench was run on it at tt (0 errors, 0
+unknown outputs); the whole CI run has not been made again on it. The
+column of every macro bench is the flat extraction of the drawn `cb_column`
+(capacitance only), and every other block is a schematic with estimated
+wire loads, so signoff marks the rows "on the schematic".
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | `write_read_tt` | at most 0 bits | 0 bits | tt | met, extracted column |
 | `write_read` | at most 0 bits | 0 bits | all five corners | met, extracted column |
 | `read_mismatch` | at most 0 bits | 0 bits | 80 samples | met, extracted column |
-| `read_access` | at most 5 ns | 3.645 ns | ss_cold | met, extracted column |
-| `rsnm_mean` | at least 60 mV | 192.5 mV | fs_hot | met, schematic |
-| `rsnm_sigma` | at most 150 mV | 14.27 mV | ff_hot | met, schematic |
-| goal: mean less 4 sigma | at least 60 mV | 135.4 mV | all corners | met, schematic |
+| `read_access` | at most 5 ns | 3.654 ns | ss_cold | met, extracted column |
+| `rsnm_mean` | at least 60 mV | 196.4 mV | fs_hot | met, schematic |
+| `rsnm_sigma` | at most 150 mV | 15.24 mV | fs_hot | met, schematic |
+| goal: mean less 4 sigma | at least 60 mV | 135.5 mV | all corners | met, schematic |
 | `read_margin_gain` | at least 10 % | 6.38 % | sf_cold | out of reach, three recorded attempts |
-| `wake_time` | at most 20 ns | 18.545 ns | ss_cold | met, extracted column |
+| `wake_time` | at most 20 ns | 18.468 ns | ss_cold | met, extracted column |
 | `sleep_retention` | at most 0 bits | 0 bits | all five corners | met, extracted column |
-| `sleep_current` | at most 500 nA | 474.2 nA | ff_hot, inputs high | met, extracted column |
-| `read_current` | at most 300 uA | 267.3 uA | tt | met, extracted column |
-| `pair_leak` | at least 1 x | 295.8 x | ss_cold | met, extracted column |
+| `sleep_current` | at most 500 nA | 450.0 nA | ff_hot, inputs high | met, extracted column |
+| `read_current` | at most 300 uA | 269.2 uA | tt | met, extracted column |
+| `pair_leak` | at least 1 x | 316.7 x | ss_cold, a measured trip | met, extracted column |
 | `write_mismatch` (project row) | at most 0 bits | 0 bits | 80 samples | met, extracted column |
+| `sleep_current_mismatch` (project row) | at most 475 nA | 472.1 nA | ff_hot, mean of 16 samples | met, extracted column |
+| `sleep_parts` (project row) | at most 1 % | 0.000 % | ff_hot | met, extracted column |
+| `dout_keep` (project row) | at most 0 bits | 0 bits | all five corners | met, extracted column |
+| `sleep_hold` (project row) | at least 0 ns | 0.366 ns | ff_hot | met, extracted column |
 | `column_read` (drawn column) | at most 0 bits | 0 bits | all five corners | met, extracted column and rail generator |
-| `model_agreement` | at most 15 % | 2.51 % | ss_cold | met, model against extracted column |
-| `model_read` (project row) | at most 0 bits | 0 bits | all five corners | met, model |
+| `model_agreement` | at most 15 % | 1.78 % | sf_cold | met, model against extracted column (commit 2d4000d) |
+| `model_read` (project row) | at most 0 bits | 0 bits | all five corners | met, model (commit 2d4000d) |
 | `logic_bench` | at most 0 errors | 0 errors | Icarus, RTL | met |
 | `logic_reset` | at most 0 outputs | 0 outputs | Icarus, RTL and flow netlist | met |
 | `flow_violations` | at most 0 violations | 0 | ORFS, sg13g2_stdcell | met |
-| `flow_slack_slow` | at least 0 ns | 0.380 ns | slow Liberty, 5 % derate | met |
-| `flow_slack_fast` | at least 0 ns | 0.151 ns | fast Liberty, 5 % derate | met |
-| `read_access_3ns` | at most 3 ns | 3.645 ns | ss_cold | missed (stretch) |
+| `flow_slack_slow` | at least 0 ns | 0.396 ns | slow Liberty, 5 % derate | met |
+| `flow_slack_fast` | at least 0 ns | 0.179 ns | fast Liberty, 5 % derate | met |
+| `read_access_3ns` | at most 3 ns | 3.654 ns | ss_cold | missed (stretch) |
 | `idle_leak_ratio` | at most 0.5 x | 0.738 x | ff_hot | missed (stretch) |
 
 The RSNM bench takes its line level from the extracted column and draws the
@@ -93,7 +103,9 @@ capacitance, 8.5 fF on BL and 9.0 fF on BLB against the 9.6 fF estimated
 before. The rail generator is 79.3 by 27.3 um, `cb_railgen.area_um2` =
 2164.9, with `cb_railgen.wiring_fF` = 92.7; its three MIM capacitors set
 its size and cover its transistors. The project's own check of LU.b and
-the wide-metal spacing finds no violation in either cell. The pictures are
+the wide-metal spacing finds no violation in either cell; it misses a
+jogged neighbour of a 45-degree line, a known miss of its tests, and metal
+density and antenna rules were not run, both listed in `signoff/pending`. The pictures are
 `doc/plots/cb_column.png` and `doc/plots/cb_railgen.png`. The macro
 benches still take the rail generator's schematic.
 
@@ -107,10 +119,13 @@ compares every output of the sequencer with a reference at each change, on
 the model's parameters from the same block runs at tt.
 The sequencer is placed and routed by the stock ORFS flow of
 `sg13g2_stdcell` with fill cells only, and the macro benches simulate its
-routed netlist. All four planted faults were caught in the same run: the
-output latch's set gate (write_mismatch), the short sense chain
-(model_read), precharge that no longer waits for the dummy wordline
-(logic_bench) and the column's missing via (LVS). The datasheet gives the
+routed netlist. Three of the four planted faults were caught in the same
+run: the output latch's set gate (write_mismatch), precharge that no longer
+waits for the dummy wordline (logic_bench) and the column's missing via
+(LVS). The short sense chain caught nothing there, since model_read had no
+figure at sf_cold without it. On a patched copy of commit 2d4000d the
+model bench read 323 bit errors at tt and sf_cold under that fault
+(`signoff sim`, model_read). The datasheet gives the
 model, the flow and the comparison with the conventional column.
 
 Rows that are not met stand in `signoff/pending`, which CI prints with each
@@ -118,39 +133,37 @@ run.
 
 ## Simulation cost
 
-The macro holds 3,737 PSP devices with its logic. The whole CI run above
-took 3705 s (62 minutes) on the 8 cores of this machine, and its processes
-used 451 CPU-minutes. The run of commit 7246da0 before it, whose model
-bench lacked one check of its column run, gave the same figures in 3693 s
-and 456 CPU-minutes. The runs of that earlier CI run took the times below,
-on one core each (ngspice's own totals, and the wall time of the commands
-of the model and logic benches).
+The macro holds 3,737 PSP devices with its logic. The whole CI run of
+commit 0ea69b3 above took 4225 s (70 minutes) on the 8 cores of this
+machine, and the machine's CPU counters, read 40 s after its start and at
+its end, gave
+536 CPU-minutes, of which about 10 were other runs of the model and logic
+benches made in its last minutes. The runs took the times below, on
+one core each (ngspice's own totals, and for pairleak and the model the
+time between a run's deck and its last log).
 
 | Bench | Runs | Each | Total |
 |---|---|---|---|
-| march | 5 | 44 to 47.5 min | 227 min |
-| access | 85 | 62 to 88 s | 96 min |
-| wake | 5 | 13.6 to 14.5 min | 71 min |
-| pairleak | 5 | 3.5 to 3.6 min | 18 min |
-| model | 5 | 1.8 to 2.0 min | 9.4 min |
-| power | 1 | 5.7 min | 5.7 min |
-| colwrite | 80 | 3.6 to 5.2 s | 5.4 min |
-| sleep | 1 | 65 s | 1.1 min |
-| logic | 1 | 49 s | 0.8 min |
-| colread (column configuration) | 5 | 3.8 to 5.0 s | 0.4 min |
+| march | 5 | 47.6 to 50.4 min | 247 min |
+| access | 85 | 66 to 89 s | 105 min |
+| wake | 5 | 13.9 to 15.4 min | 74 min |
+| sleep | 17 | 83 to 140 s | 33 min |
+| pairleak | 5 | 3.3 to 3.5 min | 17 min |
+| model | 5 | 1.8 to 1.9 min, and 21 s at sf_cold | 7.4 min |
+| colwrite | 80 | 3.7 to 5.3 s | 6.0 min |
+| power | 1 | 5.6 min | 5.6 min |
+| sleep_parts | 1 | 4.0 min | 4.0 min |
 
 The build runs on every core and takes about a minute, and the unit tests,
 whose rule-check cases take about 2.5 minutes of KLayout, run beside the
 sign-off. The march and the wake bench set the length of the run. The
 march cannot lose cycles without losing a case, and it starts first, while
 the wake bench waits for the access samples because signoff takes the rows
-in the order of the limits. Its last two runs start only when the first
-march runs end, 43 minutes into the sign-off, and end 14 minutes later. The
-planted faults then take 168 s. The short-chain fault's model runs stop
-after the model's own read, which already misreads, so the macro's read is
-not run for them. The logic bench makes the model bench's block runs at tt
-for its parameters, which costs it and its planted fault 49 s of one core
-each.
+in the order of the limits, and its last two runs wait for the march's
+cores. The sixteen mismatch samples of the sleep bench added 33 minutes of
+one core, and the march ran 6 to 8 % longer a run than in the run of commit
+136f76e before it, which took 62 minutes and 451 CPU-minutes. The planted
+faults then took 173 s.
 
 The wake bench spends most of its time in its 1.05 us of sleep, where
 nothing switches but the 0.1 ns step cap still holds. In a run at tt with
@@ -164,8 +177,8 @@ plain current in place of the earlier B-source (design failures, section
 13.1), so it keeps the cap.
 
 This is inside the 120-minute limit of CI and under the 75 minutes that the
-project keeps the whole run under on 8 cores, and it misses the 30 minutes
-aimed at (design review, R10). The whole run of commit 719c859, with the
+project keeps the whole run under on 8 cores, with 5 minutes to spare, and
+it misses the 30 minutes aimed at (design review, R10). The whole run of commit 719c859, with the
 same macro benches and netlists, took 73 minutes and 532 CPU-minutes on
 this machine, with the march at 52 to 56 min a run, so the same march can
 take a fifth longer from one run to the next. The gap to 30
@@ -186,8 +199,10 @@ access time of the last two reads, the rail's range and the supply current:
     make write-read
 
 It takes about 4 minutes on one core of this machine. In `signoff sim` of
-that bench (extracted column) it read 0 bit errors with an access time of
-2.394 ns, and its ngspice run took 192 s. The full march at tt, which CI
+that bench on commit 9a80fc6 (extracted column) it read 0 bit errors at tt
+with an access time of 2.394 ns, and its ngspice run took 192 s. On the
+design of commit 0ea69b3 it read 0 bit errors at ss_cold (3.708 ns) and
+ff_hot (1.786 ns). The full march at tt, which CI
 runs at every corner, takes most of an hour on its own:
 
     make march
