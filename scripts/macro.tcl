@@ -32,8 +32,9 @@ if {$conventional} {
                   ../build/logic/cb_logic.spice ../build/logic/cb_inreg.spice}
 }
 
-# The sleep bench takes each block's share of the sleep current from a copy
-# of the top level whose only change is a VDD pin of its own for each block.
+# The sleep_parts bench takes each block's share of the sleep current from
+# a copy of the top level whose only change is a VDD pin of its own for each
+# block.
 # The copy is written beside the top level, since the build runs this script
 # once, and it is included after the top level, whose includes it shares.
 # A 0 V source in each block's VDD behind one pin left that pin's node among
