@@ -123,9 +123,12 @@ routed netlist. Three of the four planted faults were caught in the same
 run: the output latch's set gate (write_mismatch), precharge that no longer
 waits for the dummy wordline (logic_bench) and the column's missing via
 (LVS). The short sense chain caught nothing there, since model_read had no
-figure at sf_cold without it. On a patched copy of commit 2d4000d the
-model bench read 323 bit errors at tt and sf_cold under that fault
-(`signoff sim`, model_read). The datasheet gives the
+figure at sf_cold without it. On commit 2d4000d, the faulted runs of
+`signoff run --only faults` caught all three macro faults: model_read 323
+bits at all five corners under the short chain, write_mismatch 1 bit in
+each of 80 samples and logic_bench 13746 errors. Its run of the rows without
+a fault was stopped by hand during the march, so that command gave no
+verdict. The datasheet gives the
 model, the flow and the comparison with the conventional column.
 
 Rows that are not met stand in `signoff/pending`, which CI prints with each
