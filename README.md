@@ -216,7 +216,7 @@ Everything that CI runs, the unit tests and `signoff run` on every corner:
 
 It builds the netlists, the sequencer through its flow and the layout on
 every core, then runs the unit tests and the rule check of the column
-beside `signoff run` on both configurations, for about 62 minutes on the 8
+beside `signoff run` on both configurations, for about 70 minutes on the 8
 cores of this machine.
 
 The stimulus programs set the stored data on the node names of the
