@@ -192,7 +192,7 @@ simulated either. Its hold is the time after a falling edge at which the
 wake bench releases SLEEP at every corner. That edge does not sample the
 release: READY rises 0.37 (ff_hot) to 0.89 ns (ss_cold) after the next
 falling edge, E0, at each of the bench's three wake-ups (whole CI run of
-commit 0ea69b3).
+commit 0ea69b3, extracted column).
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +238,8 @@ The pair trip is measured where the split of the column that leaks against
 its data reaches 100 mV within 290 ns of the release. At ff_hot it does not,
 and the bench prints the window as a lower bound with ``trip_bound = 1``.
 At the other four corners that column trips towards BL, against its own
-leakage, after 145 to 184 ns (whole CI run of commit 0ea69b3); the cause is
+leakage, after 145 to 184 ns (whole CI run of commit 0ea69b3, extracted
+column); the cause is
 not found yet and stands in the open items.
 
 The block benches were also run at the crossings that the ranges allow,

@@ -625,9 +625,10 @@ is still printed as a figure.
 13.1 Wake bench without its step cap
 ------------------------------------
 
-The wake bench was run without its 0.1 ns step cap, with a new host
-reference that steers a plain 5 uA source between the diode and the host's
-supply instead of a B-source on a tanh of SLEEP. At tt and fs_hot it still
+The wake bench was run without its 0.1 ns step cap (``signoff sim`` at the
+five corners, extracted column, on the design of commit a4213ed), with a
+new host reference that steers a plain 5 uA source between the diode and
+the host's supply instead of a B-source on a tanh of SLEEP. At tt and fs_hot it still
 stopped with a time step too small, 1.7 and 2.3 ns after the read at 115 ns,
 where the sense chain fires, and at sf_cold at 1267 ns. ngspice names the
 first unconverged node in its order, which had been the host's; with 34
@@ -641,8 +642,8 @@ of the stop at the firing is not found.
 13.2 Block decks on their real loads
 ------------------------------------
 
-The header deck's first run on the macro's periphery woke VDDP from near VDD
-(0.657 ns at tt): its start leaves SLP low for the first picoseconds, so the
+The header deck's first run on the macro's periphery (``signoff sim`` of the
+block decks, schematic) woke VDDP from near VDD (0.657 ns at tt): its start leaves SLP low for the first picoseconds, so the
 header was on. An ideal switch now holds VDDP at 0 V until 9 ns, and the
 edges are taken after 9 ns, since at ff_hot the start-up fall of SLP had
 been taken for the wake-up (11.2 ns). In the rail generator deck the

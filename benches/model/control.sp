@@ -32,6 +32,8 @@ xbdin   din      low_s    vbench 0 sg13g2_buf_1
 * Periphery as in the macro
 * ============================================================================
 
+* Clock buffers as in the top level: buf_1 for the sequencer alone, buf_4
+* on VDDP for the input register's flops
 xdclk   clock      clk  vdd  0 sg13g2_buf_1
 xdclkr  clock_reg  clk  vddp 0 sg13g2_buf_4
 xlogic  clock ce we sleep dwl pre_l pre_b_l pen_b_l wle sae_en wen_l boost slp_l ready clear load

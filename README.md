@@ -205,7 +205,7 @@ It takes about 4 minutes on one core of this machine. In `signoff sim` of
 that bench on commit 9a80fc6 (extracted column) it read 0 bit errors at tt
 with an access time of 2.394 ns, and its ngspice run took 192 s. On the
 design of commit 0ea69b3 it read 0 bit errors at ss_cold (3.708 ns) and
-ff_hot (1.786 ns). The full march at tt, which CI
+ff_hot (1.786 ns), also with the extracted column. The full march at tt, which CI
 runs at every corner, takes most of an hour on its own:
 
     make march
