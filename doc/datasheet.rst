@@ -59,7 +59,7 @@ setup and hold times are given in section 4.
      - Function
    * - CLK
      - in
-     - Clock, 100 MHz, 50 % duty. Must be low at power-up.
+     - Clock, 100 MHz, 50 % duty. Must be low at power-up and held low in sleep, since the sleep current of section 5 holds only with the clock stopped. With the clock running in sleep the sleep current limit is not met. The clock must run again by the falling edge that samples the release of SLEEP.
    * - CE
      - in
      - Chip enable. An access is accepted at a rising edge with CE high and READY high.

@@ -477,6 +477,13 @@ the key given, until the work that mends them lands.
      - sleep_current, sleep_current_mismatch and sleep_parts at ff_hot
      - nominal 450.0 nA, mean of 16 samples 472.1 nA; the blocks add up
        to the macro's figure within 0.001 %
+   * - G11
+     - The datasheet let CLK run in sleep, where the always-on sequencer
+       switches on VDD.
+     - moderate
+     - The datasheet's CLK row holds CLK low in sleep.
+     - reading
+     - the condition stands in the datasheet, characteristics and README
 
 6.1 Logic bench
 ---------------

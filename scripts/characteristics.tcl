@@ -147,7 +147,7 @@ lappend out "     - Corner"
 lappend out "     - Netlist"
 lappend out "     - Figure"
 foreach {label corner source value} [list \
-    "Sleep current into VDD and IBIAS, inputs high, IBIAS off" ff_hot "extracted column" \
+    "Sleep current into VDD and IBIAS, inputs high, CLK low, IBIAS off" ff_hot "extracted column" \
         "[number [row sleep_current ff_hot] 1] nA" \
     "Sleep current with IBIAS left on" ff_hot "extracted column" \
         "[number [printed sleep ff_hot i_ibias_on_na] 0] nA" \

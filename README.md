@@ -58,7 +58,7 @@ wire loads, so signoff marks the rows "on the schematic".
 | `read_margin_gain` | at least 10 % | 6.38 % | sf_cold | out of reach, three recorded attempts |
 | `wake_time` | at most 20 ns | 18.468 ns | ss_cold | met, extracted column |
 | `sleep_retention` | at most 0 bits | 0 bits | all five corners | met, extracted column |
-| `sleep_current` | at most 500 nA | 450.0 nA | ff_hot, inputs high | met, extracted column |
+| `sleep_current` | at most 500 nA | 450.0 nA | ff_hot, inputs high, CLK low | met, extracted column |
 | `read_current` | at most 300 uA | 269.2 uA | tt | met, extracted column |
 | `pair_leak` | at least 1 x | 316.7 x | ss_cold, a measured trip | met, extracted column |
 | `write_mismatch` (project row) | at most 0 bits | 0 bits | 80 samples | met, extracted column |
