@@ -168,6 +168,14 @@ one core, and the march ran 6 to 8 % longer a run than in the run of commit
 136f76e before it, which took 62 minutes and 451 CPU-minutes. The planted
 faults then took 173 s.
 
+The whole CI run of commit 2dfea23 on a clean clone, which changed
+documents only, took 4756 s (79 minutes) and 588 CPU-minutes by bash's
+`time`, over the 75 minutes the project keeps the run under and inside CI's
+120-minute cut-off. Its march runs took 52.7 to 55.5 min each and its wake
+runs 16.5 to 18.2 min (ngspice's own totals), about 10 % and 18 % longer
+than the same decks in the run of commit 0ea69b3. Its sleep current, read
+access, wake-up and sleep mismatch figures were those of the results table.
+
 The wake bench spends most of its time in its 1.05 us of sleep, where
 nothing switches but the 0.1 ns step cap still holds. In a run at tt with
 ngspice's accounting (`signoff sim` of the wake bench on commit 94ea9aa,
